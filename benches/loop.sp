@@ -1,0 +1,47 @@
+loop: phase margin of the reset loop, broken at the reset switch of channel 0
+.include ../cells/indmux_afe.spice
+.include photodiode.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd_d}
+
+vhigh high_in 0 {vdd_d}
+vlow low_in 0 0
+xhigh high high_in dvdd 0 sg13g2_buf_1
+xlow low low_in dvdd 0 sg13g2_buf_1
+
+xpd0 in0 0 photodiode
+xpd1 in1 0 photodiode
+xpd2 in2 0 photodiode
+xpd3 in3 0 photodiode
+
+* the real reset switch stays open; a copy of it closes the loop through the break
+xdut in0 in1 in2 in3 out drain low low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+cload out 0 10p
+vclose close 0 {vdd}
+xcopy drain return close 0 0 indmux_tswitch
+
+* the returned side carries the load of the node it replaces
+xcr1 return 0 cap_cmim w=57.7u l=57.7u
+xcr2 return 0 cap_cmim w=57.7u l=57.7u
+xcrw return 0 cparasitic c=200f
+xpdr return 0 photodiode
+
+* break: dc through the inductor, ac into the node
+lbreak return xdut.xcore.node0 1g
+cinject inject xdut.xcore.node0 1
+vinject inject 0 dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 20 1 100meg
+let loop = -v(return) / v(xdut.xcore.node0)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_deg find loop_deg at=crossover_hz
+let phase_margin_deg = 180 + crossover_deg
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,43 @@
+scan: whole macro, four channels selected in turn at four photocurrents
+.include ../cells/indmux.spice
+.include photodiode.spice
+* trapezoidal, because gear stalls on the sequencer gates at clock edges
+.options method=trap reltol=1e-3
+
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
+
+* clock runs through wake and each reset, and stops while a channel integrates
+vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)
+vclocken clock_enable 0 pwl(0 0 1u {vdd_d} 40.25u {vdd_d} 40.252u 0 95.25u 0 95.252u {vdd_d} 120.25u {vdd_d} 120.252u 0
++ 225.25u 0 225.252u {vdd_d} 250.25u {vdd_d} 250.252u 0 465.25u 0 465.252u {vdd_d} 490.25u {vdd_d} 490.252u 0)
+xclock clk clock_in clock_enable dvdd 0 sg13g2_and2_1
+vreset reset_in 0 pwl(0 0 2.2u 0 2.202u {vdd_d})
+xreset rst_n reset_in dvdd 0 sg13g2_buf_1
+vsel0 sel0_in 0 pwl(0 0 96.2u 0 96.202u {vdd_d} 226.2u {vdd_d} 226.202u 0 466.2u 0 466.202u {vdd_d})
+vsel1 sel1_in 0 pwl(0 0 226.2u 0 226.202u {vdd_d})
+xsel0 sel0 sel0_in dvdd 0 sg13g2_buf_1
+xsel1 sel1 sel1_in dvdd 0 sg13g2_buf_1
+vlow low_in 0 0
+xlow low low_in dvdd 0 sg13g2_buf_1
+xbusy busy_n busy dvdd 0 sg13g2_inv_1
+
+iphoto0 in0 0 dc 10n
+iphoto1 in1 0 dc 5n
+iphoto2 in2 0 dc 2.5n
+iphoto3 in3 0 dc 7.5n
+xpd0 in0 0 photodiode
+xpd1 in1 0 photodiode
+xpd2 in2 0 photodiode
+xpd3 in3 0 photodiode
+
+xdut in0 in1 in2 in3 out clk rst_n low sel0 sel1 low busy dvdd avdd 0 indmux
+cload out 0 10p
+
+.control
+set num_threads=1
+save v(out) v(busy)
+tran 0.1u 570u 0 0.5u
+wrdata out_scan.txt v(out) v(busy)
+.endc
+.end

@@ -1,0 +1,40 @@
+supply: avdd current while waking, then in power-down entered from wake with the clock stopped
+.include ../cells/indmux.spice
+.include photodiode.spice
+* trapezoidal, because gear stalls on the sequencer gates at clock edges
+.options method=trap reltol=1e-3
+
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
+
+vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)
+vclocken clock_enable 0 pwl(0 0 1u {vdd_d} 31.25u {vdd_d} 31.252u 0)
+xclock clk clock_in clock_enable dvdd 0 sg13g2_and2_1
+vreset reset_in 0 pwl(0 0 2.2u 0 2.202u {vdd_d})
+xreset rst_n reset_in dvdd 0 sg13g2_buf_1
+vpd pd_in 0 pwl(0 0 31.5u 0 31.502u {vdd_d})
+xpd pd pd_in dvdd 0 sg13g2_buf_1
+vlow low_in 0 0
+xlow low low_in dvdd 0 sg13g2_buf_1
+xbusy busy_n busy dvdd 0 sg13g2_inv_1
+
+xpd0 in0 0 photodiode
+xpd1 in1 0 photodiode
+xpd2 in2 0 photodiode
+xpd3 in3 0 photodiode
+
+xdut in0 in1 in2 in3 out clk rst_n pd low low low busy dvdd avdd 0 indmux
+cload out 0 10p
+
+.control
+set num_threads=1
+save i(vavdd) v(busy)
+tran 0.1u 90u 0 0.2u
+meas tran active_a avg i(vavdd) from=22u to=30u
+meas tran down_a avg i(vavdd) from=70u to=90u
+meas tran busy_down_v find v(busy) at=89u
+let active_ua = -active_a * 1e6
+let pd_ua = -down_a * 1e6
+print active_ua pd_ua
+.endc
+.end

@@ -1,0 +1,34 @@
+* indmux analog front end: core, bias, follower and level shifters
+
+.include indmux_core.spice
+.include indmux_bias.spice
+.include indmux_follower.spice
+.include indmux_ls.spice
+
+.subckt indmux_afe in0 in1 in2 in3 out drain rst0 rst1 rst2 rst3 sh0 sh1 sh2 sh3 row0 row1 row2 row3 bias_pd
++ dvdd avdd avss
+* level shifters
+Xlspd bias_pd pd pd_n dvdd avdd avss indmux_ls
+Xlsr0 rst0 rst0_h rst0_hn dvdd avdd avss indmux_ls
+Xlsr1 rst1 rst1_h rst1_hn dvdd avdd avss indmux_ls
+Xlsr2 rst2 rst2_h rst2_hn dvdd avdd avss indmux_ls
+Xlsr3 rst3 rst3_h rst3_hn dvdd avdd avss indmux_ls
+Xlss0 sh0 sh0_h sh0_hn dvdd avdd avss indmux_ls
+Xlss1 sh1 sh1_h sh1_hn dvdd avdd avss indmux_ls
+Xlss2 sh2 sh2_h sh2_hn dvdd avdd avss indmux_ls
+Xlss3 sh3 sh3_h sh3_hn dvdd avdd avss indmux_ls
+Xlsw0 row0 row0_h row0_hn dvdd avdd avss indmux_ls
+Xlsw1 row1 row1_h row1_hn dvdd avdd avss indmux_ls
+Xlsw2 row2 row2_h row2_hn dvdd avdd avss indmux_ls
+Xlsw3 row3 row3_h row3_hn dvdd avdd avss indmux_ls
+
+* bias
+Xbias pd pd_n pbias pcasc pfollow avdd avss indmux_bias
+
+* core
+Xcore in0 in1 in2 in3 drain pbias pcasc rst0_h rst1_h rst2_h rst3_h rst0_hn rst1_hn rst2_hn rst3_hn
++ sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h avdd avss indmux_core
+
+* output
+Xfollower drain out pfollow avdd avss indmux_follower
+.ends indmux_afe
