@@ -1,15 +1,15 @@
 function: whole macro, wake, reset and 650 us of 1 nA integration on channel 0
-.include ../cells/indmux.spice
+.include indmux_cosim.spice
 .include photodiode.spice
-* trapezoidal, because gear stalls on the sequencer gates at clock edges
+* trapezoidal, which takes half the time points of gear here
 .options method=trap reltol=1e-3
 
-vavdd avdd 0 pwl(0 0 2u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd_d}
 
 * pins through kit buffers; the clock is gated off during integration
 vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)
-vclocken clock_enable 0 pwl(0 0 1u {vdd_d} 40.25u {vdd_d} 40.252u 0)
+vclocken clock_enable 0 pwl(0 {vdd_d} 40.25u {vdd_d} 40.252u 0)
 xclock clk clock_in clock_enable dvdd 0 sg13g2_and2_1
 vreset reset_in 0 pwl(0 0 2.2u 0 2.202u {vdd_d})
 xreset rst_n reset_in dvdd 0 sg13g2_buf_1
@@ -23,18 +23,19 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out clk rst_n low low low low busy dvdd avdd 0 indmux
+xdut in0 in1 in2 in3 out clk rst_n low low low low busy dvdd avdd 0 indmux_cosim
 cload out 0 10p
 
 .control
 set num_threads=1
 save v(out) v(busy) v(dvdd)
 tran 0.1u 700u 0 1u
+wrdata out_function.txt v(out) v(busy)
 let half_dvdd = 0.5 * v(dvdd)[length(v(dvdd)) - 1]
 meas tran integrate_s when v(busy)=$&half_dvdd fall=1
 let zero_time = integrate_s - 0.5u
 meas tran zeroed_v find v(out) at=$&zero_time
-meas tran final_v find v(out) at=700u
+meas tran final_v find v(out) at=699u
 let swing_v = final_v - zeroed_v
 print swing_v
 .endc

@@ -23,11 +23,6 @@ coutn out_n 0 200f
 set num_threads=1
 tran 0.5n 10u 0 5n
 
-* a failed measure leaves -1
-foreach name powerup_early_v powerup_early_n_v powerup_out_v delay_rise delay_fall delay_n_rise delay_n_fall edge_rise edge_fall edge_n_rise edge_n_fall
-  let $name = -1
-end
-
 meas tran supply_a find v(avdd) at=9.9u
 meas tran supply_d find v(dvdd) at=9.9u
 let mid_a = supply_a/2

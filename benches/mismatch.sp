@@ -34,28 +34,30 @@ cload out 0 10p
 set num_threads=1
 op
 let logic_high = v(dvdd)
+set high_value = $&logic_high
 let zeroed = v(xdut.xcore.node0)
 alter vforce0 dc = zeroed
 alter rforce0 = 1
 alter vrst0 dc = 0
-ac dec 1 10 10
-let first_db = vdb(out)[0]
+ac dec 10 1 100
+meas ac first_db find vdb(out) at=10
+set first_value = $&first_db
 
 alter vforce0 dc = 0
 alter rforce0 = 1e13
 alter vrst0 dc = 0
 alter vrow0 dc = 0
-alter vrst1 dc = $&logic_high
-alter vrow1 dc = $&logic_high
+alter vrst1 dc = $high_value
+alter vrow1 dc = $high_value
 op
 let zeroed = v(xdut.xcore.node1)
 alter vforce1 dc = zeroed
 alter rforce1 = 1
 alter vrst1 dc = 0
-ac dec 1 10 10
-let second_db = vdb(out)[0]
+ac dec 10 1 100
+meas ac second_db find vdb(out) at=10
 
-let delta_db = first_db - second_db
-print first_db second_db delta_db
+let delta_db = $first_value - second_db
+print delta_db
 .endc
 .end

@@ -1,14 +1,14 @@
 supply: avdd current while waking, then in power-down entered from wake with the clock stopped
-.include ../cells/indmux.spice
+.include indmux_cosim.spice
 .include photodiode.spice
-* trapezoidal, because gear stalls on the sequencer gates at clock edges
+* trapezoidal, which takes half the time points of gear here
 .options method=trap reltol=1e-3
 
-vavdd avdd 0 pwl(0 0 2u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd_d}
 
 vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)
-vclocken clock_enable 0 pwl(0 0 1u {vdd_d} 31.25u {vdd_d} 31.252u 0)
+vclocken clock_enable 0 pwl(0 {vdd_d} 31.25u {vdd_d} 31.252u 0)
 xclock clk clock_in clock_enable dvdd 0 sg13g2_and2_1
 vreset reset_in 0 pwl(0 0 2.2u 0 2.202u {vdd_d})
 xreset rst_n reset_in dvdd 0 sg13g2_buf_1
@@ -23,7 +23,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out clk rst_n pd low low low busy dvdd avdd 0 indmux
+xdut in0 in1 in2 in3 out clk rst_n pd low low low busy dvdd avdd 0 indmux_cosim
 cload out 0 10p
 
 .control

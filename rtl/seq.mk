@@ -29,3 +29,39 @@ seq-gatesim: $(SEQ_BUILD)/indmux_seq.v rtl/indmux_seq_tb.sv
 	  || { cat $(SEQ_BUILD)/seq_gates_compile.log; false; }
 	vvp -n $(SEQ_BUILD)/seq_gates.vvp | tee $(SEQ_BUILD)/seq_gates.log
 	$(call SEQ_PASS,$(SEQ_BUILD)/seq_gates.log)
+
+# ngspice d_cosim runs the gate netlist through the ivlng shim, which takes the ports of the
+# single root module in order, inputs first.  The root needs a timescale because the
+# netlist has none and Icarus would otherwise count in seconds.
+define SEQ_COSIM_TOP
+`timescale 1ns / 1ps
+
+module indmux_seq_cosim (
+    input  clk, rst_n, pd, sel0, sel1, start,
+    output busy, bias_pd, rst0, rst1, rst2, rst3, sh0, sh1, sh2, sh3, row0, row1, row2, row3
+);
+
+  indmux_seq seq (
+      .clk(clk), .rst_n(rst_n), .pd(pd), .sel({sel1, sel0}), .start(start),
+      .busy(busy), .bias_pd(bias_pd),
+      .rst({rst3, rst2, rst1, rst0}),
+      .sh({sh3, sh2, sh1, sh0}),
+      .row({row3, row2, row1, row0})
+  );
+
+endmodule
+endef
+export SEQ_COSIM_TOP
+
+.PHONY: seq-cosim
+
+seq-cosim: $(SEQ_BUILD)/indmux_seq_cosim.vvp
+
+$(SEQ_BUILD)/indmux_seq_cosim.v: rtl/seq.mk
+	mkdir -p $(SEQ_BUILD)
+	printf '%s\n' "$$SEQ_COSIM_TOP" > $@
+
+$(SEQ_BUILD)/indmux_seq_cosim.vvp: $(SEQ_BUILD)/indmux_seq_cosim.v $(SEQ_BUILD)/indmux_seq.v
+	iverilog -g2012 -s indmux_seq_cosim -o $@ $^ $(SEQ_CELLS) \
+	  2> $(SEQ_BUILD)/indmux_seq_cosim_compile.log \
+	  || { cat $(SEQ_BUILD)/indmux_seq_cosim_compile.log; false; }

@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix. Figures are from the schematic.
+
+Gain above 40 dB with the cascode load alone
+--------------------------------------------
+
+The chart of gm*ro of sg13_hv_nmos (``make chart``, doc/plots/gmro_chart.png) gives 41 to
+43 dB at L = 1 um and 0.1 to 0.5 uA/um at tt and slow_cold, and 37 dB even at L = 0.6 um.
+With a cascode load much larger than r_o of the input device, and the follower close to
+unity gain in its own well, no L of 1 um or more stays under the 40 dB ceiling at
+slow_cold. The load's output resistance is therefore lowered on purpose: an rhigh resistor
+(0.5 x 260 um, about 700 kOhm) from the drain to avss sets the gain together with r_o of
+the input device. The input device carries the load current less the resistor's share, and
+in weak inversion gm R then follows a ratio of currents and resistors, so the spread over
+corners is small (29.3 dB at fast_hot to 33.9 dB at slow_cold in bench gain).
+
+Operating point lost with a dark current source
+-----------------------------------------------
+
+The first photodiode model had the dark current as a plain current source. A deselected
+node, with its reset and select devices off, then has no DC path but reverse junctions,
+and the operating point failed with every node at nan. The dark current is now the
+saturation current of the photodiode junction itself, I = I_dark (1 - exp(-V/Vt)). It
+gives the dark current of the bench model under reverse bias and clamps the cathode when
+it is pulled below the anode, as the junction does.
+
+Bias start-up that locked the bias off
+--------------------------------------
+
+A start-up whose latch was set by a PMOS on pbias flipped within nanoseconds of the
+start-up device pulling pbias down, before any current flowed in the loop, and left the
+beta multiplier in its zero-current state with the start-up disabled. The latch node is
+now pulled by two NMOS on the NMOS gate line, so it flips only once the NMOS side carries
+current, and a weak long PMOS holds it until then.
+
+Start-up inverter stalled the simulator
+---------------------------------------
+
+With L = 1 um the start-up inverter stopped ngspice with "timestep too small" at
+fast_hot. It is now L = 4 um.
+
+Follower bias copy running high
+-------------------------------
+
+The NMOS copy feeding pfollow sits with its drain near 2.2 V and ran 12% high at the full
+width of 40 um. It is 36 um, and pfollow matches pbias within 3%.
+
+Level shifter output undefined with dvdd off
+--------------------------------------------
+
+With avdd up and dvdd still off neither pull-down conducts, node_x floated near mid-rail,
+and its output inverter drew 74 to 130 uA per shifter (about 1.5 mA for 13). A weak NMOS
+keeper (0.5/2 um, gated by node_x) now holds the output low in that state, and avdd draws
+under 1 nA per shifter there.
+
+Sequencer as transistors stalls the whole-circuit transient
+-----------------------------------------------------------
+
+The sequencer's 84 kit cells as transistors run in 133 s of CPU for 40 clock cycles alone
+(3.3 s a cycle, step capped at 10 ns, tt). In the whole circuit the transient stopped with
+"timestep too small" on a clock buffer at a clock edge with the step capped at 20 ns, 50
+ns, 100 ns and 1 us, with the trapezoidal and the gear method, with a supply ramp and from
+a transient operating point. The whole-circuit benches therefore run the sequencer in
+d_cosim (Icarus) behind kit buffers as transistors, so that no ideal source drives an
+analog block. The transistor netlist cells/indmux_seq.spice stays the macro's netlist.
