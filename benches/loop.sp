@@ -19,7 +19,7 @@ xpd3 in3 0 photodiode
 xdut in0 in1 in2 in3 out drain low low low low high high high high high low low low low dvdd avdd 0 indmux_afe
 cload out 0 10p
 vclose close 0 {vdd}
-xcopy drain return close 0 0 indmux_tswitch
+xcopy drain return close avdd 0 indmux_tswitch
 
 * the returned side carries the load of the node it replaces
 xcr1 return 0 cap_cmim w=57.7u l=57.7u

@@ -1,13 +1,20 @@
 * indmux channel: integration node, input device, row select, reset and shutter
 
-.subckt indmux_tswitch a b on off avss
+.subckt indmux_tswitch a b on avdd avss
 * series pair, midpoint held at avss while off
 XMa a on mid avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, injection under 1 mV at the node
 XMb mid on b avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate sees full avdd, so l 0.6u
 XMm mid off avss avss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, only carries the clamp current of a deselected node
+
+* break before make
+* off is made here from on by an inverter whose threshold sits near the nmos threshold, so the
+* midpoint is grounded only once the pair is off. driven from the shifter's complement it came
+* on first and pulled the node 8 mV low at every release.
+XMip off on avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, sets the low threshold
+XMin off on avss avss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends indmux_tswitch
 
-.subckt indmux_channel in node drain rst rst_n sh row avss
+.subckt indmux_channel in node drain rst sh row avdd avss
 * integration capacitor, two units in parallel
 XC1 node avss cap_cmim w=57.7u l=57.7u ; 5 pF, under the 5625 um2 limit of one mim device
 XC2 node avss cap_cmim w=57.7u l=57.7u
@@ -17,7 +24,7 @@ XMin drain node source avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.0
 XMrow source row avss avss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; w/l 10, a few kohm in the source
 
 * reset to the shared drain
-Xreset drain node rst rst_n avss indmux_tswitch
+Xreset drain node rst avdd avss indmux_tswitch
 
 * shutter from the photodiode cathode
 XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -65,3 +65,16 @@ ns, 100 ns and 1 us, with the trapezoidal and the gear method, with a supply ram
 a transient operating point. The whole-circuit benches therefore run the sequencer in
 d_cosim (Icarus) behind kit buffers as transistors, so that no ideal source drives an
 analog block. The transistor netlist cells/indmux_seq.spice stays the macro's netlist.
+
+Reset T-switch made before it broke
+-----------------------------------
+
+The first T-switch took the gate of its midpoint device from the complement output of the
+reset level shifter. That output rises in about 1 ns while the true output falls in about
+5 ns, so at every reset release the midpoint was grounded while the series pair still
+conducted, and the node lost 8.8 mV (0.37 V at OUT at tt). The step took about half of the
+recovery window, and it set the worst error of bench recovery (6.1% at 100 pA, slow_cold).
+The midpoint gate is now made inside the T-switch by an inverter with a weak long PMOS, whose
+threshold lies near the NMOS threshold, so the midpoint is grounded only once the pair is
+off, and released before the pair turns on. The step at release is now 0.55 mV at the node
+(charge injection alone), and the worst recovery error at 100 pA is 0.11%.

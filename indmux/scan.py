@@ -55,8 +55,10 @@ def main():
         print(f"scan: {error}", file=sys.stderr)
         return 1
     errors = ratio_errors_pct(measured)
+    # channel 0 is the calibration, so its recovered current is its bench value
     for channel, slope in enumerate(measured):
         print(f"slope_{channel}_v_per_ms = {slope * 1e-3:.5g}")
+        print(f"recovered_{channel}_na = {CURRENTS[0] * slope / measured[0] * 1e9:.4g}")
     for channel, error in enumerate(errors, 1):
         print(f"error_{channel}_pct = {error:.4g}")
     print(f"error_pct = {max(errors):.4g}")
