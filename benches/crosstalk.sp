@@ -18,9 +18,12 @@ venable enable 0 {vdd_d}
 xrst1 rst1 rst_in enable dvdd 0 sg13g2_and2_1
 
 * photocurrents; the step on channel 1 comes at reset release
+* in the clamp case 10 nA holds channel 1 at its clamp until release, and the base run then
+* drops it, so both runs start from the clamp and differ by 10 nA over the window
 iphoto in0 0 dc 1n
 vscale scale 0 dc 0
-bstep in1 0 I = 10n * v(scale) * min(max((time - 20u) / 10n, 0), 1)
+vhold hold 0 dc 0
+bstep in1 0 I = 10n * (v(scale) + (v(hold) - v(scale)) * (1 - min(max((time - 20u) / 10n, 0), 1)))
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
@@ -34,11 +37,12 @@ set num_threads=1
 op
 let off_row_na = 1e9 * @n.xdut.xcore.xch1.xmrow.nsg13_hv_nmos[ids]
 print off_row_na
-save v(out) v(rst0)
+save v(out) v(rst0) v(xdut.xcore.node1)
 
 alter vscale dc = 0
 tran 0.5u 570u 0 0.5u
 wrdata out_reset_base.txt v(out) v(rst0)
+meas tran reset_start_v find v(xdut.xcore.node1) at=19u
 destroy all
 alter vscale dc = 1
 tran 0.5u 570u 0 0.5u
@@ -46,9 +50,11 @@ wrdata out_reset_step.txt v(out) v(rst0)
 destroy all
 
 alter venable dc = 0
+alter vhold dc = 1
 alter vscale dc = 0
 tran 0.5u 570u 0 0.5u
 wrdata out_clamp_base.txt v(out) v(rst0)
+meas tran clamp_start_v find v(xdut.xcore.node1) at=19u
 destroy all
 alter vscale dc = 1
 tran 0.5u 570u 0 0.5u

@@ -91,8 +91,8 @@ shifter's bench at the process, supply and temperature crossings that no locked 
 holds.
 
 CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. A whole sign-off run took 4 minutes
-of wall time and 22 minutes of CPU on 8 cores.
+configuration in signoff/, and prints signoff/pending. On a clean clone with an empty HOME
+it took 216 s of wall time on 8 cores (19 minutes of CPU), most of it in the sign-off run.
 
 ## Simulation notes
 
