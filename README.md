@@ -100,8 +100,10 @@ The whole-circuit benches (function, scan, supply) run the sequencer in ngspice'
 with Icarus, from the synthesised gate netlist and the kit's Verilog models, with a kit
 buffer as transistors on each of its outputs, so that no ideal source drives an analog
 block. The sequencer as 84 kit cells in transistors took 133 s of CPU for 40 clock cycles
-(3.3 s a cycle at tt, step capped at 10 ns), and inside the whole circuit it stopped with
-"timestep too small" at clock edges (doc/failures.rst). Its transistor netlist,
+alone (3.3 s a cycle at tt, step capped at 10 ns). The whole circuit with it ran 36 us, 34
+clock cycles, in 112 s at tt with the step capped at 10 ns, and with any larger cap it
+stopped with "timestep too small" at a clock edge (doc/failures.rst). With d_cosim, bench
+function (700 us) takes about 100 s at one corner. Its transistor netlist,
 cells/indmux_seq.spice, is generated from the RTL by `make seq-netlist` and stays the
 macro's netlist in cells/indmux.spice.
 
