@@ -78,3 +78,11 @@ The midpoint gate is now made inside the T-switch by an inverter with a weak lon
 threshold lies near the NMOS threshold, so the midpoint is grounded only once the pair is
 off, and released before the pair turns on. The step at release is now 0.55 mV at the node
 (charge injection alone), and the worst recovery error at 100 pA is 0.11%.
+
+Sequencer inputs read as unknown under gear
+-------------------------------------------
+
+The first d_cosim stand-in of the sequencer had input bridges with two thresholds (0.54 and
+0.66 V). Under the gear method a time point inside a clock edge then read as unknown, the
+flip-flops latched it, and the outputs after WAKE were wrong. The input bridges now have a
+single threshold at half of dvdd.
