@@ -36,7 +36,9 @@ covers each are in doc/design_review.rst.
 
 Every figure below comes from one run of `signoff run signoff/indmux.toml` on the
 schematic (hand-written SPICE of every analog block with estimated wire loads, and the kit's
-standard cells as transistors). Nothing is extracted from a layout yet. The limits are the
+standard cells as transistors). In the whole-circuit rows (function, scan, supply) the
+sequencer runs in d_cosim behind kit buffers, as described under Simulation notes. Nothing
+is extracted from a layout yet. The limits are the
 specification's.
 
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
@@ -44,7 +46,7 @@ specification's.
 | gain, node to OUT (dB) | 24 to 40 | 32.37 | 33.90 | 29.34 | 30.16 |
 | recovery error, 300 pA to 10 nA (%) | at most 10 | 0.054 | 0.11 | 0.012 | 0.030 |
 | recovery error at 100 pA (%) | at most 10 | 0.0048 | 0.0073 | (not a row) | 0.11 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.31 | 0.33 | 0.27 | 0.30 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.31 | 0.32 | 0.27 | 0.30 |
 | wake-up to 1% with reset held (us) | at most 20 | 2.80 | 4.22 | 1.91 | 1.97 |
 | avdd current, active (uA) | at most 40 at tt | 20.2 | | | |
 | avdd current, power-down (uA) | at most 1 at fast_hot | | | 0.017 | |
