@@ -56,7 +56,8 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
        corners can stick.
      - serious
      - The cross-coupled PMOS has a current-limiting PMOS (0.5/4 um) in series. It still
-       flips with a limiter ten times as wide.
+       flips with a limiter ten times as wide (hand runs at ss and sf, -40 C, 3.6 V, 1.08 V,
+       not kept).
      - ``make crossings`` (outside CI) runs bench ls at ss, sf and fs at -40 C, 3.6 V and
        1.08 V, and at ss and sf at 125 C. Every crossing flips.
    * - R6
@@ -80,8 +81,7 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
      - moderate
      - Bench wake holds 10 nA on the selected input through power-down.
      - Bench wake at every corner. It prints the node level at release (clamp_v). The
-       gain-setting resistor on the drain now holds the node within a few millivolts of
-       ground, so the node no longer reaches the clamp of the plan.
+       gain-setting resistor on the drain now holds the node within 12 mV of ground, so the node no longer reaches the clamp of the plan.
    * - R9
      - avdd of 3.6 V exceeds the 3.3 V rating of the hv gate oxide.
      - moderate

@@ -107,7 +107,8 @@ clock cycles, in 112 s at tt with the step capped at 10 ns, and with any larger 
 stopped with "timestep too small" at a clock edge (doc/failures.rst). With d_cosim, bench
 function (700 us) takes about 100 s at one corner. Its transistor netlist,
 cells/indmux_seq.spice, is generated from the RTL by `make seq-netlist` and stays the
-macro's netlist in cells/indmux.spice.
+macro's netlist in cells/indmux.spice. That netlist was checked only by a 2 us hand run at
+tt, which held the macro in OFF under rst_n; no bench runs it.
 
 ## Layout
 
