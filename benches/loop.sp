@@ -18,6 +18,7 @@ xpd3 in3 0 photodiode
 * the real reset switch stays open; a copy of it closes the loop through the break
 xdut in0 in1 in2 in3 out drain low low low low high high high high high low low low low dvdd avdd 0 indmux_afe
 cload out 0 10p
+.nodeset v(in0)=0.64 v(return)=0.64 v(drain)=0.64 v(in1)=0.45 v(in2)=0.45 v(in3)=0.45 v(xdut.vclamp)=0.61 v(xdut.pbias)=2.22 v(xdut.pcasc)=1.86 v(xdut.xbias.nbias)=0.56
 vclose close 0 {vdd}
 xcopy drain return close avdd 0 indmux_tswitch
 

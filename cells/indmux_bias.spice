@@ -1,4 +1,4 @@
-.subckt indmux_bias pd pd_n pbias pcasc pfollow avdd avss
+.subckt indmux_bias pd pd_n pbias pcasc pfollow vclamp avdd avss
 
 * beta multiplier
 * K = 8 with the rppd in the source of the wide side, near weak inversion so
@@ -29,6 +29,12 @@ xmp3 pfollow pfollow avdd avdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u
 xmn4 pcasc nbias avss avss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
 xmp4 pcasc pcasc avdd avdd sg13_hv_pmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* cathode clamp bias
+* one pmos unit into a wide diode in weak inversion. the clamp devices copy it at 1/80 of its
+* w/l, so a clamped cathode sits within tens of millivolts of ground at 10 na.
+xmp5 vclamp pbias avdd avdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn5 vclamp vclamp avss avss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
 * decoupling to avdd
 xcb avdd pbias avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xcc avdd pcasc avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -38,6 +44,7 @@ xcf avdd pfollow avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=
 xpdb pbias pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdc pcasc pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdf pfollow pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdv vclamp pd avss avss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdn nbias pd avss avss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start-up

@@ -14,7 +14,7 @@ XMip off on avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMin off on avss avss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends indmux_tswitch
 
-.subckt indmux_channel in node drain rst sh row avdd avss
+.subckt indmux_channel in node drain rst sh row vclamp avdd avss
 * integration capacitor, two units in parallel
 XC1 node avss cap_cmim w=57.7u l=57.7u ; 5 pF, under the 5625 um2 limit of one mim device
 XC2 node avss cap_cmim w=57.7u l=57.7u
@@ -28,6 +28,12 @@ Xreset drain node rst avdd avss indmux_tswitch
 
 * shutter from the photodiode cathode
 XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cathode clamp
+* a lit deselected cathode is held near ground from avdd rather than by its own junction, so
+* no shutter, t-switch or input gate sees more than avdd, and no clamp current enters the
+* substrate. it draws about 15 na at 0 v, a femtoampere at the auto-zeroed level.
+XMclamp avdd vclamp in avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/80 of the vclamp diode's w/l
 
 * wiring estimate
 XCw node avss cparasitic c=200f

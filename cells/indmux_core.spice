@@ -3,11 +3,11 @@
 .include indmux_channel.spice
 
 .subckt indmux_core in0 in1 in2 in3 drain pbias pcasc rst0 rst1 rst2 rst3
-+ sh0 sh1 sh2 sh3 row0 row1 row2 row3 avdd avss
-Xch0 in0 node0 drain rst0 sh0 row0 avdd avss indmux_channel
-Xch1 in1 node1 drain rst1 sh1 row1 avdd avss indmux_channel
-Xch2 in2 node2 drain rst2 sh2 row2 avdd avss indmux_channel
-Xch3 in3 node3 drain rst3 sh3 row3 avdd avss indmux_channel
++ sh0 sh1 sh2 sh3 row0 row1 row2 row3 vclamp avdd avss
+Xch0 in0 node0 drain rst0 sh0 row0 vclamp avdd avss indmux_channel
+Xch1 in1 node1 drain rst1 sh1 row1 vclamp avdd avss indmux_channel
+Xch2 in2 node2 drain rst2 sh2 row2 vclamp avdd avss indmux_channel
+Xch3 in3 node3 drain rst3 sh3 row3 vclamp avdd avss indmux_channel
 
 * cascode load
 XMsrc cascode pbias avdd avdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 bias units, 5 ua
