@@ -24,6 +24,10 @@ iphoto in0 0 dc 1n
 vscale scale 0 dc 0
 vhold hold 0 dc 0
 bstep in1 0 I = 10n * (v(scale) + (v(hold) - v(scale)) * (1 - min(max((time - 20u) / 10n, 0), 1)))
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode

@@ -17,6 +17,11 @@ xrst rst0 rst_in dvdd 0 sg13g2_buf_1
 vforce force 0 dc 0 ac 1
 rforce force in0 1e13
 xpd0 in0 0 photodiode
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit1 in1 0 dc 1n
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode

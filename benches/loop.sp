@@ -11,6 +11,11 @@ xhigh high high_in dvdd 0 sg13g2_buf_1
 xlow low low_in dvdd 0 sg13g2_buf_1
 
 xpd0 in0 0 photodiode
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit1 in1 0 dc 1n
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode

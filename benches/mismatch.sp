@@ -22,6 +22,10 @@ vforce0 force0 0 dc 0 ac 1
 rforce0 force0 in0 1e13
 vforce1 force1 0 dc 0 ac 1
 rforce1 force1 in1 1e13
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode

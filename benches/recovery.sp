@@ -16,6 +16,11 @@ vrst rst_in 0 pwl(0 {vdd_d} 20u {vdd_d} 20.002u 0)
 xrst rst0 rst_in dvdd 0 sg13g2_buf_1
 
 iphoto in0 0 dc 0
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit1 in1 0 dc 1n
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
