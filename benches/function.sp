@@ -31,12 +31,5 @@ set num_threads=1
 save v(out) v(busy) v(dvdd)
 tran 0.1u 700u 0 1u
 wrdata out_function.txt v(out) v(busy)
-let half_dvdd = 0.5 * v(dvdd)[length(v(dvdd)) - 1]
-meas tran integrate_s when v(busy)=$&half_dvdd fall=1
-let zero_time = integrate_s - 0.5u
-meas tran zeroed_v find v(out) at=$&zero_time
-meas tran final_v find v(out) at=699u
-let swing_v = final_v - zeroed_v
-print swing_v
 .endc
 .end
