@@ -34,7 +34,4 @@ XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * no shutter, t-switch or input gate sees more than avdd, and no clamp current enters the
 * substrate. it draws about 15 na at 0 v, a femtoampere at the auto-zeroed level.
 XMclamp avdd vclamp in avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/80 of the vclamp diode's w/l
-
-* wiring estimate
-XCw node avss cparasitic c=200f
 .ends indmux_channel

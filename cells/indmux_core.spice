@@ -15,10 +15,4 @@ XMcas drain pcasc cascode avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=
 
 * gain setting shunt
 XRload drain avss avss rhigh w=0.5u l=260u ; lowers the load to set the gain with ro of the input device
-
-* wiring estimate
-XCwd drain avss cparasitic c=100f
-XCc01 node0 node1 cparasitic c=4f ; coupling budget between adjacent nodes
-XCc12 node1 node2 cparasitic c=4f
-XCc23 node2 node3 cparasitic c=4f
 .ends indmux_core

@@ -1,0 +1,423 @@
+import os
+
+import klayout.db as db
+
+OUTPUT = "build/gds/indmux_core.gds"
+KIT = "SG13_dev"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "thickox": (44, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+    "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0), "topvia1": (125, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+
+# floor plan
+# the guards between top plates need 1.64 um of TopMetal1 and 1.14 um to each plate, which sets the pitch
+PITCH = 62.7
+UNIT = 57.7
+MARGIN = 2.5
+BAND = MARGIN + UNIT + 0.6
+BAND_HEIGHT = 31.0
+TOP_ROW = BAND + BAND_HEIGHT + 0.6
+WIDTH = 4 * PITCH
+HEIGHT = TOP_ROW + UNIT + MARGIN
+SPINE = 32.35
+BOTTOM_TAB = 50.0
+LANES = {0: 58.4, 3: 56.4, 1: 54.4, 2: 52.4}
+LANE_SHIELDS = [59.4, 57.4, 55.4, 53.4, 51.4]
+BOTTOM_OWNERS = [3, 2, 1, 0]
+
+layout = db.Layout()
+layout.dbu = 0.001
+core = layout.create_cell("indmux_core")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(name, left, bottom, right, top):
+    core.shapes(layer(name)).insert(db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def wire(name, points, width):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        half = width / 2
+        rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(x, y, lower, upper):
+    for level in range(lower, upper + 1):
+        square(METALS[level - 1], x, y, 0.38 if level == 1 else 0.4)
+    for level in range(lower, upper):
+        square(VIAS[level - 1], x, y, 0.19)
+
+
+def contact(x, y):
+    square("cont", x, y, 0.16)
+    square("m1", x, y, 0.38)
+
+
+def label(text, metal, x, y):
+    number, _ = LAYERS[metal]
+    core.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, KIT, params)
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    return cell
+
+
+# one finger, gate contact above the channel, terminal pads below it
+class Mos:
+    def __init__(self, kind, width, length, x, y, gate_above=True):
+        place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
+        self.x, self.y, self.width, self.length = x, y, width, length
+        self.left = (x + 0.15, y - 0.6)
+        self.right = (x + length + 0.53, y - 0.6)
+        self.gate = (x + 0.34 + length / 2, y + width + 0.40)
+        if gate_above:
+            rect("poly", x + 0.34, y + width, x + 0.34 + length, y + width + 0.55)
+            contact(*self.gate)
+
+    def pad(self, side, upper=1):
+        px, py = self.left if side == "left" else self.right
+        rect("m1", px - 0.08, py, px + 0.08, self.y)
+        if upper > 1:
+            via(px, py, 1, upper)
+        else:
+            square("m1", px, py, 0.38)
+        return px, py
+
+    def extend_up(self, side, top):
+        px = (self.left if side == "left" else self.right)[0]
+        rect("m1", px - 0.08, self.y + self.width, px + 0.08, top)
+
+
+# gate, source and drain on one M1 piece
+def dummy(width, length, x, y):
+    place("nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
+    gate = x + 0.34 + length / 2
+    rect("poly", x + 0.34, y - 0.85, x + 0.34 + length, y)
+    square("cont", gate, y - 0.6, 0.16)
+    rect("m1", x + 0.07, y - 0.79, x + length + 0.61, y - 0.41)
+    rect("m1", x + 0.07, y - 0.79, x + 0.23, y)
+    rect("m1", x + length + 0.45, y - 0.79, x + length + 0.61, y)
+
+
+def tap_line(left, bottom, right, top, implant=True):
+    rect("activ", left, bottom, right, top)
+    if implant:
+        rect("psd", left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    rect("m1", left, bottom, right, top)
+    horizontal = right - left > top - bottom
+    length = (right - left) if horizontal else (top - bottom)
+    count = int((length - 0.3) / 0.4) + 1
+    start = ((right - left) if horizontal else (top - bottom)) / 2 - (count - 1) * 0.2
+    for n in range(count):
+        along = start + n * 0.4
+        if horizontal:
+            square("cont", left + along, (bottom + top) / 2, 0.16)
+        else:
+            square("cont", (left + right) / 2, bottom + along, 0.16)
+
+
+def tap_ring(left, bottom, right, top, width=0.6):
+    tap_line(left, bottom, right, bottom + width)
+    tap_line(left, top - width, right, top)
+    tap_line(left, bottom + width + 0.3, left + width, top - width - 0.3)
+    tap_line(right - width, bottom + width + 0.3, right, top - width - 0.3)
+    rect("activ", left, bottom, left + width, top)
+    rect("activ", right - width, bottom, right, top)
+    rect("psd", left - 0.1, bottom - 0.1, left + width + 0.1, top + 0.1)
+    rect("psd", right - width - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    rect("m1", left, bottom, left + width, top)
+    rect("m1", right - width, bottom, right, top)
+
+
+def channel(index):
+    def at(x, y):
+        return index * PITCH + x, BAND + y
+
+    def box(name, left, bottom, right, top):
+        (x1, y1), (x2, y2) = at(left, bottom), at(right, top)
+        rect(name, x1, y1, x2, y2)
+
+    def path(name, points, width):
+        wire(name, [at(*point) for point in points], width)
+
+    def stack(x, y, lower, upper):
+        via(*at(x, y), lower, upper)
+
+    def mos(kind, width, length, x, y, gate_above=True):
+        return Mos(kind, width, length, *at(x, y), gate_above)
+
+    def local(point):
+        return point[0] - index * PITCH, point[1] - BAND
+
+    # n-well strip with the inverter's pmos
+    box("nwell", 0.5, 1.5, 13.5, 29.5)
+    tap_line(*at(1.2, 2.2), *at(1.8, 28.8), implant=False)
+    pullup = mos("pmosHV", 0.5, 8, 3.0, 6.0)
+    pullup.pad("left")
+    path("m1", [(1.5, 5.4), local(pullup.left)], 0.3)
+    pullup.pad("right", 2)
+    stack(1.5, 14.0, 1, 5)
+    stack(1.5, 15.4, 1, 2)
+    stack(*local(pullup.gate), 1, 2)
+
+    # switches in their tie ring
+    tap_ring(*at(15.0, 4.0), *at(31.9, 23.0))
+    box("m1", 16.0, 0.3, 16.4, 4.3)
+    clamp = mos("nmosHV", 0.5, 4, 16.5, 16.0)
+    shutter = mos("nmosHV", 1, 0.6, 22.5, 16.0)
+    series_a = mos("nmosHV", 1, 0.6, 25.0, 16.0)
+    series_b = mos("nmosHV", 1, 0.6, 27.5, 16.0)
+    midpoint = mos("nmosHV", 0.5, 2, 24.0, 10.0)
+    pulldown = mos("nmosHV", 2, 0.6, 28.0, 10.0)
+
+    clamp.pad("left", 2)
+    path("m2", [local(clamp.left), (1.5, 15.4)], 0.3)
+    for device, side in [(clamp, "right"), (shutter, "left"), (shutter, "right"), (series_a, "left"),
+                         (series_a, "right"), (series_b, "left"), (midpoint, "right"), (pulldown, "left")]:
+        device.pad(side)
+    series_b.pad("right", 4)
+    pulldown.pad("right", 2)
+    path("m1", [local(clamp.right), local(shutter.left)], 0.3)
+    path("m1", [local(shutter.right), local(series_a.left)], 0.3)
+    path("m1", [local(series_a.right), local(series_b.left)], 0.3)
+    path("m1", [local(midpoint.right), local(pulldown.left)], 0.3)
+    box("m1", 27.2, 4.3, 27.5, 9.4)
+
+    # midpoint of the t-switch
+    midpoint.extend_up("left", at(0, 14.65)[1])
+    path("m1", [(24.15, 14.5), (26.95, 14.5), (26.95, 15.4)], 0.3)
+
+    # inverter output to the midpoint device
+    stack(*local(midpoint.gate), 1, 2)
+    path("m2", [local(pulldown.right), (29.13, 8.6), (11.53, 8.6), (11.53, 5.4)], 0.3)
+    path("m2", [(23.4, 8.6), (23.4, 10.9), local(midpoint.gate)], 0.3)
+
+    # reset gates
+    path("m1", [local(series_a.gate), local(series_b.gate)], 0.3)
+    stack(*local(series_b.gate), 1, 2)
+    stack(26.9, 17.4, 1, 2)
+    stack(*local(pulldown.gate), 1, 2)
+    path("m2", [local(series_b.gate), (29.9, 17.4), (29.9, 12.4), local(pulldown.gate)], 0.3)
+    # the branch overlaps the pulldown's gate pad, since a 0.15 um notch beside it breaks M2.b
+    path("m2", [(29.9, 12.7), (local(pullup.gate)[0], 12.7), local(pullup.gate)], 0.3)
+
+    # clamp gate from the vclamp bus, shutter gate, input
+    stack(*local(clamp.gate), 1, 3)
+    path("m3", [local(clamp.gate), (18.84, 26.0)], 0.4)
+    stack(18.84, 26.0, 3, 4)
+    stack(*local(shutter.gate), 1, 2)
+    stack(21.8, 15.4, 1, 2)
+
+    # drain
+    path("m4", [local(series_b.right), (28.63, 24.5)], 0.4)
+
+    # input device, two fingers, gate contact under the drain finger
+    place("nmosHV", {"w": "20u", "l": "1u", "ng": "2"}, *at(38.0, 12.0))
+    box("poly", 38.34, 11.25, 40.72, 11.55)
+    box("poly", 38.34, 11.25, 39.34, 12.0)
+    box("poly", 39.72, 11.25, 40.72, 12.0)
+    square("cont", *at(39.53, 11.40), 0.16)
+    box("m1", 38.07, 10.15, 40.99, 10.45)
+    box("m1", 38.07, 10.15, 38.23, 12.0)
+    box("m1", 40.83, 10.15, 40.99, 12.0)
+    box("m1", 39.45, 22.0, 39.61, 22.6)
+    stack(39.53, 11.40, 1, 3)
+    stack(39.53, 22.4, 1, 4)
+    path("m4", [(39.53, 22.4), (39.53, 24.5)], 0.4)
+
+    # select device
+    # its gate is contacted below the channel, since the input device's source join sits above it
+    select = mos("nmosHV", 6, 0.6, 38.0, 3.5, gate_above=False)
+    select.extend_up("left", at(0, 10.45)[1])
+    box("poly", 38.34, 2.55, 38.94, 3.5)
+    square("cont", *at(38.64, 2.70), 0.16)
+    stack(38.64, 2.70, 1, 2)
+    box("m1", 39.05, 6.35, 40.01, 6.65)
+
+    # dummies and the ties beside them
+    dummy(10, 1, *at(35.7, 12.0))
+    dummy(10, 1, *at(41.7, 12.0))
+    dummy(6, 0.6, *at(36.2, 3.5))
+    dummy(6, 0.6, *at(39.78, 3.5))
+    box("m1", 35.3, 0.3, 35.6, 11.59)
+    box("m1", 35.3, 11.21, 35.8, 11.59)
+    box("m1", 35.3, 2.71, 36.3, 3.09)
+    box("m1", 43.3, 11.21, 44.7, 11.59)
+    box("m1", 40.9, 2.71, 44.7, 3.09)
+    # the strip starts where the band's tie row ends: overlapping tie contacts merge into bars that the deck refuses
+    tap_line(*at(44.4, 0.8), *at(45.0, 23.0))
+
+    # node spine with avss beside and below it
+    path("m3", [(SPINE, 1.0), (SPINE, 29.0)], 0.4)
+    path("m3", [(24.4, 15.4), (24.4, 14.4), (SPINE, 14.4)], 0.4)
+    stack(24.4, 15.4, 1, 3)
+    path("m3", [(SPINE, 11.4), (39.53, 11.4)], 0.4)
+    # this shield also joins the top tie row to the bottom one, because LVS refuses avss pieces that meet only
+    # through the substrate
+    box("m2", SPINE - 1.2, 0.3, SPINE + 1.2, 30.7)
+    stack(SPINE, 30.5, 1, 2)
+    for y in (0.5, 6.0, 12.0, 18.0, 22.5):
+        stack(31.6 if y > 1 else SPINE, y, 1, 2)
+    for side, breaks in ((SPINE - 1.0, (13.6, 15.2)), (SPINE + 1.0, (10.6, 12.2))):
+        for bottom, top in ((1.0, breaks[0]), (breaks[1], 28.0)):
+            path("m3", [(side, bottom), (side, top)], 0.4)
+            stack(side, bottom + 0.3, 2, 3)
+            stack(side, top - 0.3, 2, 3)
+
+    # avss beside and below the branches to the switches and to the input gate
+    box("m3", 23.8, 13.3, SPINE - 1.2, 13.7)
+    box("m3", 25.0, 15.0, 28.2, 15.4)
+    box("m3", 29.1, 15.0, SPINE - 1.2, 15.4)
+    box("m2", 23.9, 13.3, 29.5, 14.9)
+    box("m2", 25.0, 14.9, 28.2, 15.4)
+    box("m2", 30.3, 13.3, SPINE - 1.2, 14.9)
+    stack(26.0, 13.5, 2, 3)
+    stack(26.6, 15.2, 2, 3)
+    box("m3", SPINE + 0.8, 10.4, 39.0, 10.8)
+    box("m3", SPINE + 0.8, 12.0, 39.0, 12.4)
+    box("m2", SPINE + 1.2, 10.6, 34.55, 12.2)
+    box("m2", 35.45, 10.6, 39.0, 12.2)
+    stack(37.0, 10.6, 2, 3)
+    stack(37.0, 12.2, 2, 3)
+
+    # controls to the top edge
+    path("m2", [(38.64, 2.70), (35.0, 2.70)], 0.3)
+    for name, x, y in (("in", 21.8, 15.4), ("sh", 23.14, 17.4), ("rst", 26.9, 17.4), ("row", 35.0, 2.70)):
+        path("m2", [(x, y), (x, HEIGHT - BAND - 0.2)], 0.3)
+        label(f"{name}{index}", "m2", *at(x, HEIGHT - BAND - 0.4))
+
+
+def capacitors():
+    # common-centroid array, avss plates and guards
+    for column in range(4):
+        x = column * PITCH + MARGIN
+        place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, MARGIN)
+        place("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, TOP_ROW)
+    for bottom in (MARGIN, TOP_ROW):
+        rect("m5", MARGIN - 0.6, bottom - 0.6, WIDTH - MARGIN + 0.6, bottom + UNIT + 0.6)
+        for column in range(1, 4):
+            x = column * PITCH
+            rect("tm1", x - 0.85, bottom, x + 0.85, bottom + UNIT)
+            for n in range(12):
+                square("topvia1", x, bottom + 2.0 + n * 4.8, 0.42)
+
+    for column in range(4):
+        # top unit: tab down to the band, onto its own channel's spine
+        x = column * PITCH + SPINE
+        rect("tm1", x - 1.0, TOP_ROW - 3.9, x + 1.0, TOP_ROW + 1.1)
+        rect("m5", x - 1.0, TOP_ROW - 3.9, x + 1.0, TOP_ROW - 1.3)
+        square("topvia1", x, TOP_ROW - 2.6, 0.42)
+        via(x, TOP_ROW - 2.6, 3, 5)
+        wire("m3", [(x, TOP_ROW - 2.6), (x, BAND + 29.0)], 0.4)
+
+        # bottom unit: tab up, then down to its owner's lane under the bottom row
+        owner = BOTTOM_OWNERS[column]
+        x = column * PITCH + BOTTOM_TAB
+        top_plate = MARGIN + UNIT - 0.5
+        rect("tm1", x - 1.0, top_plate - 0.5, x + 1.0, BAND + 3.3)
+        rect("m5", x - 1.0, BAND + 0.7, x + 1.0, BAND + 3.3)
+        square("topvia1", x, BAND + 2.0, 0.42)
+        via(x, BAND + 2.0, 4, 5)
+        lane = LANES[owner]
+        wire("m4", [(x, BAND + 2.0), (x, lane)], 0.4)
+        via(x, lane, 3, 4)
+        spine = owner * PITCH + SPINE
+        wire("m3", [(x, lane), (spine, lane)], 0.6)
+        via(spine, lane, 3, 4)
+        wire("m4", [(spine, lane), (spine, BAND + 1.0)], 0.4)
+        via(spine, BAND + 1.0, 3, 4)
+
+        # avss beside the risers
+        for riser in (x, spine):
+            for side in (riser - 1.0, riser + 1.0):
+                rect("m4", side - 0.2, 51.0, side + 0.2, BAND - 0.2)
+                via(side, BAND - 0.6, 4, 5)
+                via(side, 51.4, 4, 5)
+
+    # lanes lie between avss strips, over an avss plane and under the bottom row's plate
+    for y in LANE_SHIELDS:
+        rect("m3", MARGIN - 0.6, y - 0.3, WIDTH - MARGIN + 0.6, y + 0.3)
+        for x in (MARGIN, WIDTH - MARGIN):
+            via(x, y, 2, 3)
+    rect("m2", MARGIN - 0.6, 50.6, WIDTH - MARGIN + 0.6, BAND + 0.8)
+    for x in [MARGIN] + [column * PITCH for column in range(1, 4)] + [WIDTH - MARGIN]:
+        via(x, LANE_SHIELDS[0], 2, 5)
+
+
+def band():
+    # ties along both edges, thick oxide over all
+    tap_line(0.4, BAND + 0.2, WIDTH - 0.4, BAND + 0.8)
+    tap_line(0.4, BAND + 30.2, WIDTH - 0.4, BAND + 30.8)
+    rect("thickox", 0.0, BAND - 0.2, WIDTH, BAND + BAND_HEIGHT + 0.2)
+    for n in range(int((WIDTH - 2 * MARGIN) / 5)):
+        via(MARGIN + 2.0 + n * 5.0, BAND + 0.5, 1, 2)
+    for x in [1.0] + [column * PITCH for column in range(1, 4)] + [WIDTH - 1.0]:
+        rect("m1", x - 0.3, BAND + 30.2, x + 0.3, TOP_ROW - 0.1)
+        via(x, TOP_ROW - 0.4, 1, 5)
+
+    # buses
+    rect("m4", 5.0, BAND + 24.3, WIDTH - 5.0, BAND + 24.7)
+    rect("m4", 15.0, BAND + 25.8, WIDTH - 15.0, BAND + 26.2)
+    rect("m5", 0.5, BAND + 13.0, WIDTH - 0.5, BAND + 15.0)
+    label("drain", "m4", WIDTH / 2, BAND + 24.5)
+    label("vclamp", "m4", WIDTH / 2, BAND + 26.0)
+    label("avdd", "m5", WIDTH / 2, BAND + 14.0)
+    label("avss", "m5", WIDTH / 2, MARGIN + 1.0)
+
+    # cascode load in the middle n-well strip
+    left = 2 * PITCH
+    source = Mos("pmosHV", 8, 4, left + 3.0, BAND + 12.0)
+    cascode = Mos("pmosHV", 8, 1, left + 9.5, BAND + 12.0)
+    source.pad("left")
+    wire("m1", [source.left, (left + 1.5, BAND + 11.4)], 0.3)
+    source.pad("right")
+    cascode.pad("left")
+    wire("m1", [source.right, cascode.left], 0.3)
+    cascode.pad("right", 4)
+    wire("m4", [cascode.right, (cascode.right[0], BAND + 24.5)], 0.4)
+    for name, device in (("pbias", source), ("pcasc", cascode)):
+        via(*device.gate, 1, 2)
+        wire("m2", [device.gate, (device.gate[0], HEIGHT - 0.2)], 0.3)
+        label(name, "m2", device.gate[0], HEIGHT - 0.4)
+
+    # gain resistor, five straight segments in series under the top row
+    segments, length, pitch, start = 5, 52, 2.0, 46.0
+    bottom = TOP_ROW + 3.0
+    for n in range(segments):
+        place("rhigh", {"w": "0.5u", "l": f"{length}u", "b": "0"}, start + n * pitch, bottom)
+    low, high = bottom - 0.28, bottom + length + 0.28
+    for n in range(segments - 1):
+        y = high if n % 2 == 0 else low
+        x = start + n * pitch
+        rect("m1", x + 0.02, y - 0.13, x + pitch + 0.48, y + 0.13)
+    rect("m1", start - 1.0, low - 0.13, start + 0.48, low + 0.13)
+    via(start - 1.0, low, 1, 3)
+    wire("m3", [(start - 1.0, low), (start - 1.0, BAND + 24.5)], 0.4)
+    via(start - 1.0, BAND + 24.5, 3, 4)
+    end = start + (segments - 1) * pitch
+    rect("m1", end + 0.02, high - 0.13, end + 2.2, high + 0.13)
+    via(end + 2.0, high, 1, 5)
+
+
+capacitors()
+for index in range(4):
+    channel(index)
+band()
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
