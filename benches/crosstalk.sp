@@ -39,8 +39,9 @@ cload out 0 10p
 .control
 set num_threads=1
 op
-let off_row_na = 1e9 * @n.xdut.xcore.xch1.xmrow.nsg13_hv_nmos[ids]
-print off_row_na
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+let core_source_v = v(xdut.xcore.xch0_source)
+print core_source_v
 save v(out) v(rst0) v(xdut.xcore.node1)
 
 alter vscale dc = 0

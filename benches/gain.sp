@@ -32,6 +32,9 @@ cload out 0 10p
 .control
 set num_threads=1
 op
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+let core_source_v = v(xdut.xcore.xch0_source)
+print core_source_v
 let zeroed = v(xdut.xcore.node0)
 print zeroed v(out) v(drain)
 alter vforce dc = zeroed

@@ -40,6 +40,10 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
+op
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+let core_source_v = v(xdut.xcore.xch0_source)
+print core_source_v
 ac dec 20 1 100meg
 let loop = -v(return) / v(xdut.xcore.node0)
 let loop_db = db(loop)

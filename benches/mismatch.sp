@@ -37,6 +37,9 @@ cload out 0 10p
 .control
 set num_threads=1
 op
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+let core_source_v = v(xdut.xcore.xch0_source)
+print core_source_v
 let logic_high = v(dvdd)
 set high_value = $&logic_high
 let zeroed = v(xdut.xcore.node0)

@@ -32,10 +32,12 @@ cload out 0 10p
 * each run lasts about 0.55 pC over its current, enough for 24 dB with margin
 .control
 set num_threads=1
-save v(out) v(rst0)
+save v(out) v(rst0) v(xdut.xcore.xch0_source)
 
 alter iphoto dc = 0
 tran 5u 11.02m 0 5u
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+meas tran core_source_v find v(xdut.xcore.xch0_source) at=10u
 wrdata out_dark.txt v(out) v(rst0)
 destroy all
 

@@ -36,8 +36,10 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(busy)
+save v(out) v(busy) v(xdut.xafe.xcore.xch0_source)
 tran 0.1u 570u 0 0.5u
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+meas tran core_source_v find v(xdut.xafe.xcore.xch0_source) at=100u
 wrdata out_scan.txt v(out) v(busy)
 .endc
 .end

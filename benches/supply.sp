@@ -28,8 +28,10 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save i(vavdd) v(busy)
+save i(vavdd) v(busy) v(xdut.xafe.xcore.xch0_source)
 tran 0.1u 90u 0 0.2u
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+meas tran core_source_v find v(xdut.xafe.xcore.xch0_source) at=25u
 meas tran active_a avg i(vavdd) from=22u to=30u
 meas tran down_a avg i(vavdd) from=70u to=90u
 meas tran busy_down_v find v(busy) at=89u

@@ -35,7 +35,11 @@ cload out 0 10p
 set num_threads=1
 save v(out) v(busy) v(dvdd) v(in0) v(xdut.xafe.xcore.node0) v(xdut.xafe.pd) v(xdut.xafe.rst0_h)
 + v(xdut.xafe.sh0_h) v(xdut.xafe.row0_h) v(xdut.xafe.sh1_h) v(xdut.xafe.rst1_h) v(xdut.xafe.row1_h)
++ v(xdut.xafe.xcore.xch0_source)
 tran 0.1u 186u 0 0.2u
+
+* xch0_source is a net of the extracted core alone; the schematic names it xch0.source
+meas tran core_source_v find v(xdut.xafe.xcore.xch0_source) at=170u
 
 * shifter levels just before the release
 meas tran pd_h_v find v(xdut.xafe.pd) at=149u

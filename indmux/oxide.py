@@ -1,0 +1,137 @@
+"""Highest gate-source, gate-drain and drain-source voltage of every hv MOS over a transient."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+HV = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+RATED_V = 3.3
+LEAST_L_UM = {"nmos": 0.6, "pmos": 0.5}
+GROUNDS = {"0", "gnd"}
+
+
+class OxideError(ValueError):
+    """A netlist or waveform that cannot be read, or a device whose node is not in the run."""
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise OxideError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(paths):
+    """{name: (ports, [(instance, nodes, model, parameters)])} from SPICE files."""
+    found = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise OxideError(f"{path}: no such netlist")
+        current = None
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = []
+                for word in words[2:]:
+                    if word.lower() == "params:" or "=" in word:
+                        break
+                    ports.append(word.lower())
+                current = (ports, [])
+                found[words[1].lower()] = current
+            elif keyword.startswith(".ends"):
+                current = None
+            elif keyword.startswith("x") and current is not None:
+                nodes = [word.lower() for word in words[1:] if "=" not in word]
+                parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current[1].append((keyword, nodes[:-1], nodes[-1], parameters))
+    return found
+
+
+def flatten(subcircuits, top, path, connections):
+    """Every hv MOS below one instance: (name, kind, d, g, s, b, w_um, l_um) with ngspice node names."""
+    if top not in subcircuits:
+        raise OxideError(f"subcircuit {top} is not defined")
+    ports, instances = subcircuits[top]
+    if len(ports) != len(connections):
+        raise OxideError(f"{path}: {top} has {len(ports)} ports, {len(connections)} given")
+    outside = dict(zip(ports, connections))
+
+    def net(name):
+        return outside.get(name, f"{path}.{name}")
+
+    devices = []
+    for instance, nodes, model, parameters in instances:
+        if model in HV:
+            if len(nodes) != 4:
+                raise OxideError(f"{path}.{instance}: a MOS needs four nodes")
+            width, length = (float(parameters[key].rstrip("u")) for key in ("w", "l"))
+            devices.append((f"{path}.{instance}", HV[model], *[net(node) for node in nodes], width, length))
+        elif model in subcircuits:
+            devices += flatten(subcircuits, model, f"{path}.{instance}", [net(node) for node in nodes])
+    return devices
+
+
+def read_raw(path):
+    """(names, table) from an ngspice binary raw file of one real transient."""
+    path = Path(path)
+    if not path.is_file():
+        raise OxideError(f"{path}: no such waveform")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise OxideError(f"{path}: not a binary ngspice raw file")
+    header = data[:marker].decode(errors="replace")
+    counts = dict(re.findall(r"No\. (Variables|Points):\s*(\d+)", header))
+    if len(counts) != 2 or "complex" in header.lower().split("flags:")[-1].split("\n")[0]:
+        raise OxideError(f"{path}: header without real variables and points")
+    variables, points = int(counts["Variables"]), int(counts["Points"])
+    listing = header.split("\nVariables:")[1].strip().splitlines()
+    names = [line.split()[1].lower() for line in listing[:variables]]
+    table = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if table.size != variables * points:
+        raise OxideError(f"{path}: {table.size} values for {variables} x {points}")
+    return names, table.reshape(points, variables)
+
+
+def stress(devices, names, table):
+    """[(device, kind, w, l, gs, gd, ds)] with the highest magnitude of each voltage."""
+    columns = {}
+    for index, name in enumerate(names):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        columns[match.group(1) if match else name] = index
+
+    def volts(node):
+        if node in GROUNDS:
+            return np.zeros(table.shape[0])
+        if node not in columns:
+            raise OxideError(f"node {node} is not in the waveform")
+        return table[:, columns[node]]
+
+    found = []
+    for name, kind, drain, gate, source, _, width, length in devices:
+        d, g, s = volts(drain), volts(gate), volts(source)
+        found.append((name, kind, width, length,
+                      float(np.max(np.abs(g - s))), float(np.max(np.abs(g - d))), float(np.max(np.abs(d - s)))))
+    return found
+
+
+def judge(row, avdd):
+    """Reasons a device's stress breaks the rules: short channel above the rating, oxide above avdd."""
+    _, kind, _, length, gs, gd, ds = row
+    reasons = []
+    if max(gs, gd, ds) > RATED_V and length < LEAST_L_UM[kind]:
+        reasons.append(f"l {length:g} um under {LEAST_L_UM[kind]:g} um")
+    if max(gs, gd) > avdd:
+        reasons.append(f"oxide {max(gs, gd):.3f} V above avdd {avdd:g} V")
+    return reasons
