@@ -29,6 +29,11 @@ Xbias pd pd_n pbias pcasc pfollow vclamp avdd avss indmux_bias
 Xcore in0 in1 in2 in3 drain pbias pcasc rst0_h rst1_h rst2_h rst3_h
 + sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp avdd avss indmux_core
 
+* drain held at avss in power-down
+* every reset switch is closed in power-down, so this also holds each integration node near
+* ground while its cathode clamps below it, and no switch gate at avdd meets a negative node
+xpdd drain pd avss avss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output
 Xfollower drain out pfollow avdd avss indmux_follower
 .ends indmux_afe

@@ -66,7 +66,7 @@ def main():
     axes[0].legend()
     axes[1].set_xlabel("drain current density (A/um)")
     axes[1].set_ylabel("gm/Id (1/V)")
-    axes[0].set_title("sg13_hv_nmos, Vds 1 V (tt solid, slow_cold dashed, fast_hot dotted)", fontsize=8)
+    axes[0].set_title("make chart: sg13_hv_nmos dc sweeps at Vds 1 V (tt solid, slow_cold dashed, fast_hot dotted)", fontsize=7)
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=80)

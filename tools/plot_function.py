@@ -11,7 +11,7 @@ from indmux.traces import read  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default="build/signoff/indmux/spec/function/tt")
+    parser.add_argument("--run", default="build/plots/function/spec/function/tt")
     parser.add_argument("--out", default="doc/plots/function_tt.png")
     args = parser.parse_args()
     import matplotlib
@@ -24,7 +24,7 @@ def main():
     axis.plot(time * 1e6, busy, label="busy")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("function bench, tt, 1 nA on channel 0 (schematic)", fontsize=9)
+    axis.set_title("make plots: signoff sim signoff/indmux.toml function --corner tt\n1 nA on channel 0, core extracted from its layout", fontsize=8)
     axis.legend()
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
