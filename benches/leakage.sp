@@ -1,0 +1,39 @@
+leakage: current of the three off select devices with channel 0 auto-zeroed, schematic only
+.include ../cells/indmux_afe.spice
+.include photodiode.spice
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vdd_d}
+
+* digital controls through kit buffers
+vhigh high_in 0 {vdd_d}
+vlow low_in 0 0
+vrst rst_in 0 {vdd_d}
+xhigh high high_in dvdd 0 sg13g2_buf_1
+xlow low low_in dvdd 0 sg13g2_buf_1
+xrst rst0 rst_in dvdd 0 sg13g2_buf_1
+
+xpd0 in0 0 photodiode
+* deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
+* and the operating point does not converge
+ilit1 in1 0 dc 1n
+ilit2 in2 0 dc 1n
+ilit3 in3 0 dc 1n
+xpd1 in1 0 photodiode
+xpd2 in2 0 photodiode
+xpd3 in3 0 photodiode
+
+xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+cload out 0 10p
+
+.control
+set num_threads=1
+op
+* device currents need the schematic's instance names (signoff sim --schematic)
+let off_row1_na = 1e9 * @n.xdut.xcore.xch1.xmrow.nsg13_hv_nmos[ids]
+let off_row2_na = 1e9 * @n.xdut.xcore.xch2.xmrow.nsg13_hv_nmos[ids]
+let off_row3_na = 1e9 * @n.xdut.xcore.xch3.xmrow.nsg13_hv_nmos[ids]
+let on_row0_ua = 1e6 * @n.xdut.xcore.xch0.xmrow.nsg13_hv_nmos[ids]
+print off_row1_na off_row2_na off_row3_na on_row0_ua
+.endc
+.end
