@@ -9,6 +9,10 @@ HV = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 RATED_V = 3.3
 LEAST_L_UM = {"nmos": 0.6, "pmos": 0.5}
 GROUNDS = {"0", "gnd"}
+# edges shorter than this are switching overshoot, not oxide stress
+HELD_S = 10e-9
+# solver rounding on a node at a rail
+ROUNDING_V = 1e-3
 
 
 class OxideError(ValueError):
@@ -104,12 +108,28 @@ def read_raw(path):
     return names, table.reshape(points, variables)
 
 
-def stress(devices, names, table):
-    """[(device, kind, w, l, gs, gd, ds)] with the highest magnitude of each voltage."""
+def sustained(time, volts, held):
+    """Highest level that volts keeps for at least `held` seconds, on a grid of held / 4."""
+    grid = np.arange(time[0], time[-1], held / 4)
+    if len(grid) < 5:
+        raise OxideError("the waveform is shorter than the hold time")
+    sampled = np.interp(grid, time, volts)
+    floor = sampled[:-4].copy()
+    for shift in range(1, 5):
+        np.minimum(floor, sampled[shift:len(sampled) - 4 + shift], out=floor)
+    return float(np.max(floor))
+
+
+def stress(devices, names, table, held=HELD_S):
+    """[(device, kind, w, l, gs, gd, ds, peak)]: each voltage's highest magnitude held for `held`
+    seconds, and the highest instantaneous one of the three."""
     columns = {}
     for index, name in enumerate(names):
         match = re.fullmatch(r"v\((.+)\)", name)
         columns[match.group(1) if match else name] = index
+    if "time" not in columns:
+        raise OxideError("the waveform has no time")
+    time = table[:, columns["time"]]
 
     def volts(node):
         if node in GROUNDS:
@@ -121,17 +141,18 @@ def stress(devices, names, table):
     found = []
     for name, kind, drain, gate, source, _, width, length in devices:
         d, g, s = volts(drain), volts(gate), volts(source)
-        found.append((name, kind, width, length,
-                      float(np.max(np.abs(g - s))), float(np.max(np.abs(g - d))), float(np.max(np.abs(d - s)))))
+        pairs = [np.abs(g - s), np.abs(g - d), np.abs(d - s)]
+        found.append((name, kind, width, length, *[sustained(time, pair, held) for pair in pairs],
+                      float(max(np.max(pair) for pair in pairs))))
     return found
 
 
 def judge(row, avdd):
     """Reasons a device's stress breaks the rules: short channel above the rating, oxide above avdd."""
-    _, kind, _, length, gs, gd, ds = row
+    _, kind, _, length, gs, gd, ds = row[:7]
     reasons = []
     if max(gs, gd, ds) > RATED_V and length < LEAST_L_UM[kind]:
         reasons.append(f"l {length:g} um under {LEAST_L_UM[kind]:g} um")
-    if max(gs, gd) > avdd:
+    if max(gs, gd) > avdd + ROUNDING_V:
         reasons.append(f"oxide {max(gs, gd):.3f} V above avdd {avdd:g} V")
     return reasons

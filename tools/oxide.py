@@ -41,7 +41,7 @@ def devices():
 
 
 def table(rows):
-    head = ("device", "type", "W (um)", "L (um)", "corner", "Vgs (V)", "Vgd (V)", "Vds (V)", "rules")
+    head = ("device", "type", "W (um)", "L (um)", "corner", "Vgs (V)", "Vgd (V)", "Vds (V)", "peak (V)", "rules")
     body = [head] + rows
     widths = [max(len(str(row[column])) for row in body) for column in range(len(head))]
     rule = " ".join("=" * width for width in widths)
@@ -64,13 +64,13 @@ def main():
         commands.append(command)
         names, values = oxide.read_raw(raw)
         for row in oxide.stress(found, names, values):
-            name, kind, width, length, gs, gd, ds = row
+            name, kind, width, length, gs, gd, ds, peak = row
             if max(gs, gd, ds) <= oxide.RATED_V:
                 continue
             reasons = oxide.judge(row, avdd)
             broken += bool(reasons)
             rows.append((name, kind, f"{width:g}", f"{length:g}", corner, f"{gs:.3f}", f"{gd:.3f}", f"{ds:.3f}",
-                         "; ".join(reasons) or "met"))
+                         f"{peak:.3f}", "; ".join(reasons) or "met"))
 
     text = [
         "Oxide stress",
@@ -81,6 +81,10 @@ def main():
         f"of bench oxide, among the {len(found)} hv MOS of the analog front end. The runs were:",
         "",
         *[f"- ``signoff {command}``" for command in commands],
+        "",
+        f"Each voltage is the highest level held for {oxide.HELD_S * 1e9:g} ns or longer. The peak column gives the",
+        "highest instantaneous value of the three, which switching edges can raise above avdd for a",
+        "fraction of a nanosecond. Peaks are listed and not judged.",
         "",
         "The bench passes through OFF, WAKE, INTEGRATE with OUT at the rail, RESET after start, a change",
         "to channel 1 and OFF again, with every input lit and the deselected channels at their clamps.",
