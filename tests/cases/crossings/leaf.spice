@@ -1,0 +1,3 @@
+.subckt leaf a b
+rleaf a b 100
+.ends leaf

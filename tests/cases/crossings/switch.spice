@@ -1,0 +1,3 @@
+.subckt switch a b
+rswitch a b 10
+.ends switch
