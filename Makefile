@@ -2,11 +2,15 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
+# the included rules would otherwise give the first goal
+.DEFAULT_GOAL := all
+
 include rtl/seq.mk
+include layout/layout.mk
 
 .PHONY: all setup build test chart signoff main crossings clean
 
-all: build
+all: setup build seq-build
 
 # debian packages, and a python outside HOME for the measurement code
 setup: $(VENV)/bin/python3
@@ -15,12 +19,24 @@ $(VENV)/bin/python3:
 	apt-get update -q
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -q make python3-venv python3-numpy python3-pytest python3-matplotlib
 	/usr/bin/python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -c "import numpy, pytest, matplotlib"
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout==0.30.12
+	$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db"
 
 build: seq-netlist seq-cosim
 
 test: setup build seq-test seq-gatesim
 	$(PYTHON) -m pytest -q tests
+
+# the kit's latch-up tie distance and wide-metal spacing on the drawn core
+.PHONY: rules
+rules: setup build/gds/indmux_core.gds
+	$(PYTHON) tools/rules.py build/gds/indmux_core.gds --cell indmux_core
+
+# plots of the datasheet, each from the run named in its caption
+.PHONY: plots
+plots: setup build layout-plot
+	signoff sim signoff/indmux.toml function --corner tt --out build/plots/function
+	$(PYTHON) tools/plot_function.py
 
 chart: setup
 	$(PYTHON) tools/gmro_chart.py --out doc/plots/gmro_chart.png
@@ -31,8 +47,18 @@ main: setup build
 signoff: setup build
 	signoff run signoff/indmux.toml
 
-crossings: setup build
+# the crossings simulate the extracted core
+build/extracted/indmux_core.spice: build/gds/indmux_core.gds
+	signoff extract signoff/indmux_core.toml --out build/signoff/indmux_core.extract
+
+crossings: setup build build/extracted/indmux_core.spice
 	$(PYTHON) tools/crossings.py
+
+# the macro with the sequencer as kit transistors, at tt, outside CI
+.PHONY: macro
+
+macro: setup seq-netlist
+	signoff sim signoff/indmux.toml macro --corner tt --out build/signoff/macro
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 indmux_seq smoke test, tt, dvdd 1.2 V
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/indmux_seq.spice
 
 .option method=gear reltol=1e-4
@@ -26,13 +26,14 @@ xseq clk rst_n pd sel0 sel1 start busy bias_pd rst0 rst1 rst2 rst3 sh0 sh1 sh2 s
 + row0 row1 row2 row3 dvdd 0 indmux_seq
 
 * expected levels (1 = dvdd)
-*   time  state      bias_pd rst0 sh0 row0 busy
-*   3u    OFF        1       1    0   1    1
-*   8u    WAKE       0       1    0   1    1
-*   20u   WAKE       0       1    1   1    1
-*   40u   INTEGRATE  0       0    1   1    0
+*   time  state      bias_pd rst0 sh0 sh1 row0 busy
+*   3u    OFF        1       1    0   0   1    1
+*   8u    WAKE       0       1    0   0   1    1
+*   20u   WAKE       0       1    1   1   1    1
+*   40u   INTEGRATE  0       0    1   1   1    0
 .control
 set num_threads=1
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 
 * cap the step at 10 ns, because long steps into a clock edge stall on the buffer nodes
 * ("timestep too small" on xbuf_clk)
@@ -43,6 +44,7 @@ foreach at 3u 8u 20u 40u
   meas tran bias_pd_$at find v(bias_pd) at=$at
   meas tran rst0_$at find v(rst0) at=$at
   meas tran sh0_$at find v(sh0) at=$at
+  meas tran sh1_$at find v(sh1) at=$at
   meas tran row0_$at find v(row0) at=$at
   meas tran busy_$at find v(busy) at=$at
 end

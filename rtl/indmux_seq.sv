@@ -13,117 +13,110 @@ module indmux_seq (
     output logic [3:0] row
 );
 
-  // one-hot state bits
-  localparam int OFF       = 0;
-  localparam int WAKE      = 1;
-  localparam int RESET     = 2;
-  localparam int INTEGRATE = 3;
+  // Gray-coded states, so that every clocked transition changes one state bit
+  localparam logic [1:0] OFF       = 2'b00;
+  localparam logic [1:0] WAKE      = 2'b01;
+  localparam logic [1:0] INTEGRATE = 2'b11;
+  localparam logic [1:0] RESET     = 2'b10;
 
-  localparam logic [3:0] STATE_OFF       = 4'b0001;
-  localparam logic [3:0] STATE_WAKE      = 4'b0010;
-  localparam logic [3:0] STATE_RESET     = 4'b0100;
-  localparam logic [3:0] STATE_INTEGRATE = 4'b1000;
+  // last count of each timed state, and its clocks with the shutter off
+  localparam logic [4:0] WAKE_END   = 5'd31;
+  localparam logic [4:0] RESET_END  = 5'd15;
+  localparam logic [4:0] WAKE_SHUT  = 5'd8;
+  localparam logic [4:0] RESET_SHUT = 5'd4;
 
-  // last count of each timed state and of its low shutter
-  localparam logic [4:0] WAKE_END          = 5'd31;
-  localparam logic [4:0] RESET_END         = 5'd15;
-  localparam logic [4:0] WAKE_SHUTTER_END  = 5'd7;
-  localparam logic [4:0] RESET_SHUTTER_END = 5'd3;
-
-  logic [3:0] state_q, state_d;
+  logic [1:0] sel_meta, sel_sync;
+  logic       start_meta, start_sync;
+  logic [1:0] state_q, state_d;
   logic [4:0] count_q, count_d;
-  logic       shutter_q, shutter_d;
   logic [3:0] row_q, row_d;
+  logic [3:0] sh_q, sh_d;
   logic [3:0] sel_onehot;
   logic       sel_changed;
-  logic       in_off, in_wake, in_reset, in_integrate;
   logic       clear_n;
 
-  // pd clears the sequence, rst_n also clears the channel
+  // pd clears the sequence, rst_n also clears the channel and the synchronisers
   assign clear_n = rst_n & ~pd;
 
-  assign in_off       = state_q[OFF];
-  assign in_wake      = state_q[WAKE];
-  assign in_reset     = state_q[RESET];
-  assign in_integrate = state_q[INTEGRATE];
+  // input synchronisers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_meta   <= 2'd0;
+      sel_sync   <= 2'd0;
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+    end else begin
+      sel_meta   <= sel;
+      sel_sync   <= sel_meta;
+      start_meta <= start;
+      start_sync <= start_meta;
+    end
+  end
 
-  assign sel_onehot   = 4'b0001 << sel;
-  assign sel_changed  = (row_q & sel_onehot) == 4'b0000;
+  // Any channel register other than the synchronised one-hot sel counts as a change, so a
+  // register that has lost its one-hot code is reloaded with a full reset.
+  assign sel_onehot  = 4'b0001 << sel_sync;
+  assign sel_changed = row_q != sel_onehot;
 
   // next state
   always_comb begin
-    state_d   = state_q;
-    count_d   = count_q + 5'd1;
-    shutter_d = shutter_q;
-    row_d     = row_q;
+    state_d = state_q;
+    count_d = count_q + 5'd1;
+    row_d   = row_q;
 
-    unique case (1'b1)
-      in_off: begin
-        if (!pd) begin
-          state_d   = STATE_WAKE;
-          count_d   = '0;
-          row_d     = sel_onehot;
-        end
+    case (state_q)
+      OFF: begin
+        state_d = WAKE;
+        count_d = '0;
+        row_d   = sel_onehot;
       end
 
-      in_wake: begin
+      WAKE, RESET: begin
         if (sel_changed) begin
-          count_d   = '0;
-          shutter_d = 1'b0;
-          row_d     = sel_onehot;
-        end else if (count_q == WAKE_END) begin
-          state_d   = STATE_INTEGRATE;
-          count_d   = '0;
-        end else if (count_q == WAKE_SHUTTER_END) begin
-          shutter_d = 1'b1;
+          count_d = '0;
+          row_d   = sel_onehot;
+        end else if (count_q == (state_q == WAKE ? WAKE_END : RESET_END)) begin
+          state_d = INTEGRATE;
+          count_d = '0;
         end
       end
 
-      in_reset: begin
-        if (sel_changed) begin
-          count_d   = '0;
-          shutter_d = 1'b0;
-          row_d     = sel_onehot;
-        end else if (count_q == RESET_END) begin
-          state_d   = STATE_INTEGRATE;
-          count_d   = '0;
-        end else if (count_q == RESET_SHUTTER_END) begin
-          shutter_d = 1'b1;
+      INTEGRATE: begin
+        count_d = '0;
+        if (start_sync || sel_changed) begin
+          state_d = RESET;
+          row_d   = sel_onehot;
         end
-      end
-
-      in_integrate: begin
-        count_d   = count_q;
-        if (start || sel_changed) begin
-          state_d   = STATE_RESET;
-          count_d   = '0;
-          shutter_d = 1'b0;
-          row_d     = sel_onehot;
-        end
-      end
-
-      default: begin
-        state_d   = STATE_OFF;
-        count_d   = '0;
-        shutter_d = 1'b0;
       end
     endcase
   end
 
+  // shutters, each from its own flop
+  always_comb begin
+    case (state_d)
+      OFF:       sh_d = 4'b0000;
+      WAKE:      sh_d = {4{count_d >= WAKE_SHUT}};
+      RESET:     sh_d = ~row_d | {4{count_d >= RESET_SHUT}};
+      INTEGRATE: sh_d = 4'b1111;
+    endcase
+  end
+
   // sequence registers
+  // pd and rst_n release asynchronously. In OFF only state_q[0] has a next value other than
+  // its cleared one, so a release at a clock edge can only delay WAKE by a clock.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      state_q   <= STATE_OFF;
-      count_q   <= '0;
-      shutter_q <= 1'b0;
+      state_q <= OFF;
+      count_q <= '0;
+      sh_q    <= 4'b0000;
     end else begin
-      state_q   <= state_d;
-      count_q   <= count_d;
-      shutter_q <= shutter_d;
+      state_q <= state_d;
+      count_q <= count_d;
+      sh_q    <= sh_d;
     end
   end
 
-  // registered channel, kept through power-down
+  // channel register, loaded at every clock in OFF and kept through power-down
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       row_q <= 4'b0001;
@@ -133,12 +126,15 @@ module indmux_seq (
   end
 
   // outputs
-  // Every output is a function of at most two registers and changes with one of them, except
-  // on a channel change, where the deselected channel's rst and sh can see a skew-wide pulse.
-  assign bias_pd = pd | in_off;
-  assign busy    = ~in_integrate;
+  // busy and bias_pd follow the state bits, and row and sh are flops. rst is the one output
+  // with two registers changing at an edge: on a channel change out of INTEGRATE, and on
+  // rst_n, the old channel's rst can pulse for the skew between busy and its row flop.
+  // Every reset switch is closed in OFF, so that each node is held at the drain, which is
+  // grounded in power-down, while the cathode clamps have no bias.
+  assign bias_pd = pd | (state_q == OFF);
+  assign busy    = state_q != INTEGRATE;
   assign row     = row_q;
-  assign rst     = row_q & {4{busy}};
-  assign sh      = ~row_q | {4{shutter_q}};
+  assign rst     = (state_q == OFF) ? 4'b1111 : row_q & {4{busy}};
+  assign sh      = sh_q;
 
 endmodule

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -45,4 +46,28 @@ def test_command_line_reports_error(tmp_path):
                              "-o", str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "sg13g2_nand5_1" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def run_without_cells(tmp_path, environment):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "verilog_to_spice.py"),
+                           str(CASES / "tiny.v"), "-o", str(tmp_path / "out.spice")],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_kit_library_found_under_pdk_root(tmp_path):
+    library = tmp_path / "pdk" / verilog_to_spice.KIT_SPICE
+    library.parent.mkdir(parents=True)
+    library.write_text((CASES / "cells.spice").read_text())
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
+    result = run_without_cells(tmp_path, environment)
+    assert result.returncode == 0, result.stderr
+    assert body((tmp_path / "out.spice").read_text()) == body((CASES / "tiny.spice").read_text())
+
+
+def test_missing_pdk_root_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = run_without_cells(tmp_path, environment)
+    assert result.returncode == 1
+    assert "PDK_ROOT" in result.stderr
     assert not (tmp_path / "out.spice").exists()

@@ -2,12 +2,13 @@
 """Write a SPICE subcircuit from a flat Yosys gate netlist of kit standard cells."""
 
 import argparse
+import os
 import re
 import shlex
 import sys
 from pathlib import Path
 
-KIT_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLY_PINS = {"VDD": "power", "VSS": "ground"}
 
 # output pins of the kit cells; these may be left open, every other pin must be connected
@@ -417,15 +418,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="Yosys write_verilog -noattr netlist")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
-    parser.add_argument("--cells", default=KIT_SPICE, help="kit standard-cell SPICE library")
+    parser.add_argument("--cells", help="standard-cell SPICE library (default: the kit's, "
+                        "under $PDK_ROOT)")
     parser.add_argument("--power", default="dvdd")
     parser.add_argument("--ground", default="avss")
     arguments = parser.parse_args(argv)
 
+    cells = arguments.cells
+    if cells is None:
+        if not os.environ.get("PDK_ROOT"):
+            print("verilog_to_spice: error: PDK_ROOT is not set and no --cells was given",
+                  file=sys.stderr)
+            return 1
+        cells = str(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
+
     command = " ".join(shlex.quote(word) for word in
                        ["python3", "tools/verilog_to_spice.py"] + list(argv or sys.argv[1:]))
     try:
-        text = convert(arguments.netlist, arguments.cells, arguments.power,
+        text = convert(arguments.netlist, cells, arguments.power,
                        arguments.ground, command)
     except NetlistError as error:
         print(f"verilog_to_spice: error: {error}", file=sys.stderr)
