@@ -54,6 +54,11 @@ build/extracted/indmux_core.spice: build/gds/indmux_core.gds
 crossings: setup build build/extracted/indmux_core.spice
 	$(PYTHON) tools/crossings.py
 
+# oxide stress of every hv device over a whole-circuit run, outside CI
+.PHONY: oxide
+oxide: setup build
+	$(PYTHON) tools/oxide.py
+
 # the macro with the sequencer as kit transistors, at tt, outside CI
 .PHONY: macro
 

@@ -4,8 +4,8 @@ oxide: whole macro through every state with lit, clamped deselected channels and
 * trapezoidal, which takes half the time points of gear here
 .options method=trap reltol=1e-3
 
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1.5u 0 2u {vdd_d})
+vavdd avdd 0 pwl(0 0 1u 0 11u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
 
 * off until 150 us, wake, integrate to the rail, restart, channel 1, integrate, power-down at 420 us
 vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)

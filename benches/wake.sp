@@ -6,8 +6,8 @@ wake: whole macro, power-down released after the lit cathode has clamped, out in
 
 * supplies ramp from zero, so the operating point is the trivial one and every level
 * shifter starts from its power-up keeper rather than from a guessed latch state
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1.5u 0 2u {vdd_d})
+vavdd avdd 0 pwl(0 0 1u 0 11u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {vdd_d})
 
 * pins; the clock runs from just before the release to the end of wake
 vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)

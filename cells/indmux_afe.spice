@@ -8,7 +8,10 @@
 .subckt indmux_afe in0 in1 in2 in3 out drain rst0 rst1 rst2 rst3 sh0 sh1 sh2 sh3 row0 row1 row2 row3 bias_pd
 + dvdd avdd avss
 * level shifters
-Xlspd bias_pd pd pd_n dvdd avdd avss indmux_ls
+* the pd shifter takes the complement, so that its power-up keeper, which holds out low
+* while dvdd is absent, leaves the bias powered down rather than running
+xbias_on bias_on bias_pd dvdd avss sg13g2_inv_1
+Xlspd bias_on pd_n pd dvdd avdd avss indmux_ls
 Xlsr0 rst0 rst0_h rst0_hn dvdd avdd avss indmux_ls
 Xlsr1 rst1 rst1_h rst1_hn dvdd avdd avss indmux_ls
 Xlsr2 rst2 rst2_h rst2_hn dvdd avdd avss indmux_ls

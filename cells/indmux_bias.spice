@@ -35,10 +35,15 @@ xmp4 pcasc pcasc avdd avdd sg13_hv_pmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd
 xmp5 vclamp pbias avdd avdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn5 vclamp vclamp avss avss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* decoupling to avdd
-xcb avdd pbias avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xcc avdd pcasc avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xcf avdd pfollow avdd avdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* decoupling
+* mim rather than mos capacitors: a mos capacitor on a node held at its rail in power-down is
+* depleted, and the power-down switches' edges then kicked pbias, pcasc and pfollow up to
+* 89 mV above avdd and vclamp 75 mV below avss
+xcb pbias avdd cap_cmim w=10u l=10u
+xcc pcasc avdd cap_cmim w=10u l=10u
+xcf pfollow avdd cap_cmim w=10u l=10u
+xcv vclamp avss cap_cmim w=10u l=10u
+xcn nbias avss cap_cmim w=10u l=10u
 
 * power-down
 xpdb pbias pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
