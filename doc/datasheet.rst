@@ -20,13 +20,19 @@ and OUT rise by the stage gain times the fall of the node. A PMOS source followe
 um, body on its source in its own n-well, 10 uA) drives OUT into 10 pF. The photocurrent is
 read as the slope of OUT, converted with the volts per charge of the corner.
 
-A deselected channel keeps its shutter closed and keeps integrating until its node clamps
-near ground. Its T-switch then holds its midpoint at avss, so the clamp current comes from
-avss and not from the shared drain.
+A deselected channel keeps its shutter on and keeps integrating until its cathode clamps
+near ground. Each cathode has a clamp NMOS (0.5/4 um) from avdd whose gate, vclamp, comes
+from a diode in weak inversion in the bias with 80 times its W/L. A lit cathode, and its
+node through the shutter, therefore settles a few tens of millivolts above ground (27 to
+79 mV at 10 nA over the corners), the clamp current comes from avdd rather than from a
+forward-biased junction, and no switch or input gate sees more than avdd across its oxide.
+At the auto-zeroed level the clamp draws femtoamperes.
 
 The bias is a self-biased beta multiplier (K = 8, rppd 1/190 um) near weak inversion. It
-makes pbias and pfollow, each of which sets 1.25 uA in a 2/4 um PMOS at tt, and pcasc for
-the cascode. Its start-up draws only leakage once the bias is up and in power-down.
+makes pbias and pfollow, each of which sets 1.25 uA in a 2/4 um PMOS at tt, pcasc for the
+cascode and vclamp for the cathode clamps. Its start-up draws only leakage once the bias is
+up and in power-down. The bias nodes are decoupled by 10 x 10 um cap_cmim units. In
+power-down an NMOS holds the drain at avss.
 
 Ports
 -----
@@ -87,43 +93,85 @@ Sequence
 
    * - State
      - Bias
-     - Reset of selected
-     - Shutter of selected
+     - Reset switches
+     - Shutters
      - Leaves on
    * - OFF
      - off
-     - on
-     - off
+     - all on
+     - all off
      - pd low and rst_n high: WAKE at the next clock
    * - WAKE
      - on
-     - on
-     - off for 8 clocks, then on
+     - selected on
+     - all off for 8 clocks, then all on
      - 32 clocks: INTEGRATE
    * - RESET
      - on
-     - on
-     - off for 4 clocks, then on
+     - selected on
+     - selected off for 4 clocks, then on; deselected on
      - 16 clocks: INTEGRATE
    * - INTEGRATE
      - on
-     - off
-     - on
-     - start, or sel differing from the registered channel: RESET
+     - all off
+     - all on
+     - start, or a channel register other than sel: RESET
 
-pd enters OFF from every state without a clock edge, because it resets the state registers
-asynchronously and reaches the power-down level shifter through a kit gate that ORs it with
-the OFF state. The channel register is loaded on leaving OFF, on entry to RESET and at every
+pd enters OFF from every state without a clock edge, because it clears the state and
+shutter registers asynchronously and reaches the power-down level shifter through a kit
+gate that ORs it with the OFF state. In OFF every node is held at the grounded drain and
+every cathode is left to its own junction, because the cathode clamps have no bias there.
+The channel register is loaded at every clock in OFF, on entry to RESET and at every
 restart of the count, and a change of sel during WAKE or RESET restarts the count, so a
-newly selected node always gets a full reset. Deselected channels keep their shutters on
-and their reset off. The clock may stop during INTEGRATE and in OFF.
+newly selected node always gets a full reset. Any channel register other than the one-hot
+code of the synchronised sel counts as a change, so the register mends itself. The state is
+a two-bit Gray code, so that every clocked transition changes one bit. The clock may stop
+during INTEGRATE and in OFF.
+
+Pin timing
+----------
+
+sel0, sel1 and start pass two-flop synchronisers clocked by clk, so they need no setup or
+hold time to clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Timing
+   * - sel0, sel1
+     - A change takes effect at the third rising edge of clk after it. If the two bits are
+       caught at different edges, the channel between them is selected for one clock, and
+       the final channel still gets a full reset. A change late in a count (WAKE count 30 or
+       more, RESET count 14 or more) lets busy fall for one or two clocks on the old channel
+       before RESET starts on the new one, so the host must wait 3 clocks after changing sel
+       before it reads busy.
+   * - start
+     - Level-sensitive. It must be high at one rising edge at least, so it is held for one
+       clock period, and low again by the 15th rising edge after busy rises, or a second
+       RESET follows. busy rises at the third rising edge after start. start is ignored
+       outside INTEGRATE.
+   * - pd, rst_n
+     - Asserted asynchronously, with or without clk. WAKE starts at the first rising edge
+       after release, or one edge later if the release falls in that edge's recovery window.
+       rst_n also returns the channel register to channel 0, which follows sel at the third
+       edge.
+
+Power-up
+--------
+
+dvdd must be up before avdd rises. Without dvdd the level shifters' keepers hold every
+switch off and the bias powered down. Under light the cathodes and nodes of an unpowered
+macro sit below ground, and with dvdd up first every reset switch turns on and the drain is
+grounded as avdd rises, so the nodes are returned to ground before their gates reach
+avdd. The whole-circuit benches raise dvdd within 1 us and then avdd over 10 us.
 
 Figures
 -------
 
 The figures of the specification's rows at each corner are in the table of the README,
-from `signoff run signoff/indmux.toml` on the schematic. The levels below come from the
-same run.
+from ``signoff run signoff/indmux.toml`` with the core extracted from its layout and the
+other blocks from their schematics. The levels below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -147,31 +195,44 @@ same run.
      - 1.111
      - wake
    * - volts per charge at OUT (V/nC)
-     - 3161
-     - 3509
-     - 2411
-     - 2637
+     - 3200
+     - 3556
+     - 2437
+     - 2666
      - recovery
-   * - off select device current (nA)
-     - 3.0e-5
-     - 3.4e-9
-     - 0.074
-     - 0.0078
+   * - lit cathode at its clamp, 10 nA (mV)
+     - 47
+     - 27
+     - 79
+     - 68
      - crosstalk
+   * - linear OUT swing at 1 nA (V)
+     - 1.14
+     - 1.26
+     - 0.92
+     - 0.92
+     - function
+   * - slope at the top of the 0.7 V window (% of its bottom)
+     - 96.2
+     - 97.4
+     - 93.5
+     - 93.5
+     - function
 
 A 0.7 V window at OUT is 0.22 pC at tt, or 220 us at 1 nA. At fast_hot the dark current of
 the bench photodiode (97 pA) crosses the recovery window within the span of the 100 pA run,
 so bench recovery takes the dark slope over the window there, and by a linear fit at the
-other corners.
+other corners. An off select device carries 0.067 nA at fast_hot (bench leakage on the
+schematic).
 
-The active avdd current at tt is 20.2 uA: 5 uA in the stage, 10 uA in the follower and the
-rest in the bias. The level shifters draw leakage only. In power-down at fast_hot the macro
-draws 0.017 uA from avdd.
+The active avdd current at tt is 21.5 uA: 5 uA in the stage, 10 uA in the follower and the
+rest in the bias, including 1.25 uA for vclamp. The level shifters draw leakage only. In
+power-down at fast_hot the macro draws 0.017 uA from avdd.
 
 .. image:: plots/function_tt.png
 
-The plot shows bench function at tt: the sequencer wakes the bias with reset held, busy
-falls at 34.5 us, and OUT then integrates 1 nA until the follower meets the rail.
+The plot shows bench function at tt (``make plots``): the sequencer wakes the bias with
+reset held, busy falls, and OUT then integrates 1 nA until the follower meets the rail.
 
 .. image:: plots/gmro_chart.png
 
@@ -185,10 +246,20 @@ Gate oxide
 At avdd of 3.6 V the gates of the switches, the level shifters and the bias power-down
 devices see up to 3.6 V, 0.3 V above the 3.3 V rating of the hv oxide at 27 C. Every NMOS
 whose oxide can see the full avdd has L of 0.6 um or more, and every such PMOS 0.5 um or
-more. No run yet lists the devices above 3.3 V at fast_hot.
+more. ``make oxide`` lists every hv device whose gate-source, gate-drain or drain-source
+voltage exceeds 3.3 V over a whole-circuit run at fast_hot and at ss, -40 C and 3.6 V
+(doc/oxide.rst), and every one has those lengths. Held for 10 ns or longer, the shutters
+see at most 3.598 V and the input devices 3.370 V. At the power-down edges some bias devices
+still see up to 83 mV above avdd for under 0.6 us, which signoff/pending lists.
+
+Layout
+------
+
+The core is 250.8 x 152.6 um. Its floorplan, shielding, checks and node coupling are in
+doc/layout.rst.
 
 Not yet in this datasheet
 -------------------------
 
-Every figure is from the schematic. The drawn and extracted core, the Verilog-A model and
-the sequencer's layout are not built, and signoff/pending lists them.
+The Verilog-A model and the sequencer's layout are not built, and signoff/pending lists
+them. The bias, follower and level shifters are simulated from their schematics.

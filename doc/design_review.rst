@@ -19,8 +19,8 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
        for one MIM device.
      - fatal
      - Each integration capacitor is two 5 pF units (57.7 x 57.7 um) in parallel.
-     - The schematic uses two units in every channel. DRC of the drawn core is not run yet,
-       because the core is not drawn (signoff/pending, drawn_core).
+     - Every channel has two units in the schematic and in the drawn core. DRC of the drawn
+       core finds no error in ``signoff run signoff/indmux_core.toml``.
    * - R2
      - The dark run never crosses the recovery window below 125 C, so a measure of it keeps
        an old value, and the default abstol of 1 pA exceeds the dark current.
@@ -48,9 +48,9 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
      - serious
      - Channels are not interdigitated, node wiring is shielded, and the budget is 4 fF
        between nodes.
-     - The schematic carries 4 fF between adjacent nodes as a wire-load estimate, and bench
-       crosstalk runs at every corner. The extracted core is not there yet
-       (signoff/pending, drawn_core).
+     - ``python3 tools/coupling.py`` on the extracted core prints every pair: at most
+       0.126 fF between nodes and 0.775 fF from a node to the drain (doc/layout.rst). Bench
+       crosstalk runs on the extracted core at every corner.
    * - R5
      - At ss or sf, -40 C, avdd 3.6 V and dvdd 1.08 V a level shifter sized at the locked
        corners can stick.
@@ -73,22 +73,25 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
        select device was understated.
      - moderate
      - Budget restated. The select device is W/L = 10.
-     - Bench crosstalk at every corner prints the current of the off select device
-       (off_row_na).
+     - Bench crosstalk at every corner on the extracted core. Bench leakage
+       (``signoff sim signoff/indmux.toml leakage --schematic --corner fast_hot``) prints the
+       current of each off select device on the schematic, 0.067 nA.
    * - R8
      - In power-down the photocurrent pulls the selected node toward its clamp, so wake-up
        must slew from there.
      - moderate
      - Bench wake holds 10 nA on the selected input through power-down.
-     - Bench wake at every corner. It prints the node level at release (clamp_v). The
-       gain-setting resistor on the drain now holds the node within 12 mV of ground, so the node no longer reaches the clamp of the plan.
+     - Bench wake at every corner, on the whole macro since D3. In power-down every reset
+       switch is on and the drain is held at avss, so the node waits at ground while its
+       cathode clamps (cathode_v and node_v in the bench).
    * - R9
      - avdd of 3.6 V exceeds the 3.3 V rating of the hv gate oxide.
      - moderate
      - Every NMOS whose oxide can see full avdd has L of 0.6 um or more, every such PMOS
        0.5 um or more.
-     - Not covered yet. The run at fast_hot that lists every device above 3.3 V is not
-       written (signoff/pending, oxide_run).
+     - ``make oxide`` lists every hv device above 3.3 V at fast_hot and at ss, -40 C and
+       3.6 V (doc/oxide.rst). Every one has the L of this rule. Gate oxide above avdd remains
+       at power-down edges (D1 below and signoff/pending, oxide_run).
 
 Cases from the second review
 ----------------------------
@@ -111,3 +114,77 @@ Two further cases were found by reading the plan, and both held.
        INTEGRATE never enters RESET.
      - The channel register is loaded on leaving OFF and at every restart of the count.
      - Bench logic sets sel to 2 during OFF and checks channel 2 after WAKE.
+
+Review of the first circuit
+---------------------------
+
+After the first circuit was built, a reviewer who had no part in it worked cases through the
+circuit as built at the corners and crossings. A reading of the sign-off logs added D5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A lit deselected node clamps at -0.15 to -0.38 V with its shutter gate at avdd, so the
+       shutter sees up to 3.98 V at -40 C and 3.6 V, the reset pair the same after a channel
+       change, and a deselected input device up to 3.78 V from gate to drain.
+     - serious
+     - Each cathode has a clamp NMOS (0.5/4 um) from avdd, gated by vclamp from a diode in
+       weak inversion in the bias at 80 times its W/L. A lit cathode sits just above
+       ground at 10 nA (27 to 79 mV, clamp_start_v of bench crosstalk at the four corners). The clamp
+       has no bias in power-down, so there every shutter is off, every reset switch
+       on and the drain held at avss, which keeps every node at ground while the
+       cathodes clamp on their own junctions. The shutters turn on together 8 clocks into
+       WAKE, once the clamps have lifted the cathodes. The pd level shifter powers the bias
+       down while dvdd is absent, and dvdd must rise before avdd (datasheet, Power-up).
+     - ``make oxide`` (doc/oxide.rst). The shutters now see at most 3.598 V and the input
+       devices 3.370 V from gate to drain. Transients at the power-down edges still put up
+       to 83 mV above avdd on bias and reset devices for under 1 us, so the oxide row
+       stays in signoff/pending with its three attempts.
+   * - D2
+     - A sel change within tens of picoseconds of a clock edge can leave the channel
+       register with two hot bits for good, and an asynchronous start can leave the state
+       register at zero.
+     - serious
+     - sel and start pass two-flop synchronisers. Any channel register other than the
+       synchronised one-hot sel counts as a change and restarts RESET. The state is a
+       two-bit Gray code, so no state code is illegal. Pin timing is in the datasheet.
+     - Bench logic on the RTL and on the gate netlist: a sel change at 11 offsets over one
+       period in INTEGRATE and in RESET, forced registers 1001, 0000, 1100, 0110 and 1010
+       that recover with a full reset, and start latency.
+   * - D3
+     - Bench wake held the shutter on and ran without the sequencer, while the sequencer
+       turns the shutter off in OFF. The clamped cathode then shares charge with the node at
+       WAKE clock 8, which the bench never saw.
+     - moderate
+     - Bench wake runs the whole macro with the sequencer, holds pd for 150 us with 10 nA
+       on in0 so that the cathode clamps, and times OUT from the release of pd to 1% of its
+       level at the end of WAKE.
+     - Bench wake at every corner: 8.9 to 9.3 us on the extracted core.
+   * - D4
+     - Bench function read OUT 665 us into integration, at the rail, so its swing was avdd
+       less the auto-zeroed level.
+     - moderate
+     - The bench reads the linear swing: the rise above the auto-zeroed level up to which
+       the slope over every 0.1 V stays within 10% of its slope at the bottom of the window.
+       It prints the slope at the top of the 0.7 V window against the bottom.
+     - Bench function at every corner. tests/test_function.py: a ramp to a rail, a slope
+       that halves at a knee, a rail below the window top, a run that ends early, a
+       falling output and a missing integration (must fail), missing and garbled traces.
+   * - D5
+     - A clamped node forward-biases its junctions and injects electrons into the
+       substrate, which a neighbouring channel's node can collect.
+     - moderate
+     - While the bias is up the cathode clamp supplies the photocurrent from avdd, so no
+       junction of a lit cathode is forward-biased. In the drawn core each channel's
+       node-side diffusions sit in their own substrate-tie ring, and an n-well strip tied
+       to avdd lies between channels.
+     - The layout plot and ``make rules`` (farthest N+ point 6.4 um from a tie). No
+       simulation covers injection, and in power-down the cathodes still clamp on their
+       own junctions.

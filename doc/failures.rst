@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures are from the schematic. Each
-names the run that made it: a bench of ``signoff run signoff/indmux.toml`` or ``signoff sim``,
-or a hand run of ngspice on a copy of a deck, which is not kept.
+Each entry gives what failed, its cause and its fix. Each names the run that made its
+figures: a bench of ``signoff run`` or ``signoff sim``, a make target, or a hand run of
+ngspice on a copy of a deck, which is not kept. Figures before the core was drawn are from
+the schematic; later ones are from the extracted core with the other blocks as schematics.
 
 Gain above 40 dB with the cascode load alone
 --------------------------------------------
@@ -62,7 +63,7 @@ under 1 nA per shifter there.
 Sequencer as transistors stalls the whole-circuit transient
 -----------------------------------------------------------
 
-The sequencer's 84 kit cells as transistors ran in 133 s of CPU for 40 clock cycles alone
+The sequencer's 84 kit cells (before the synchronisers) as transistors ran in 133 s of CPU for 40 clock cycles alone
 (3.3 s a cycle, step capped at 10 ns, tt, a hand run of benches/seq_smoke.sp). In hand runs
 of bench function at tt the whole-circuit transient ran 36 us in 112 s with the step capped
 at 10 ns, and otherwise stopped with
@@ -94,3 +95,118 @@ input bridges with two thresholds (0.54 and
 0.66 V). Under the gear method a time point inside a clock edge then read as unknown, the
 flip-flops latched it, and the outputs after WAKE were wrong. The input bridges now have a
 single threshold at half of dvdd.
+
+Operating point lost with the cathode clamp
+-------------------------------------------
+
+With the cathode clamp in place, the operating points of benches gain, loop, recovery,
+crosstalk and mismatch failed gmin and source stepping at tt and slow_cold and fell back to
+a transient operating point (``signoff sim``). In bench loop that left the node 2.2 V away
+from the far side of the 1 GH break, and the loop gain came out at -94 dB. A dark deselected
+input is held only by the clamp's subthreshold current against 20 fA of dark current, a
+node of about 10^12 ohm. The deselected inputs of these benches are now lit at 1 nA, so they
+sit at their clamps, and every operating point converges by gmin stepping.
+
+Reset and shutter gates above avdd after power-down
+---------------------------------------------------
+
+The first oxide run (``make oxide``, ss, -40 C, 3.6 V) showed a deselected shutter at
+3.93 V for microseconds when the shutters turned on at WAKE clock 8, and the reset pair at
+3.85 V. In power-down a lit cathode pulls its node below ground through the shutter, and the
+node then waits there until a gate at avdd meets it. Every reset switch is now on in OFF, and
+an NMOS holds the drain at avss in power-down, so every node waits at ground. The pd level
+shifter now takes the complement of bias_pd, because its power-up keeper otherwise left the
+bias running, with the drain at 2.4 V, until dvdd came up. The whole-circuit benches raise
+dvdd before avdd, as the datasheet requires.
+
+Bias nodes kicked past the rails at power-down edges
+----------------------------------------------------
+
+In the same run, releasing pd kicked pbias 89 mV above avdd and vclamp 75 mV below avss. The
+decoupling capacitors were MOS gates, which are depleted while their node sits at its rail in
+power-down. They are now 10 x 10 um cap_cmim units, and nbias has one too. vclamp now dips
+31 mV, but pbias, pcasc, pfollow and nbias still leave the rails at the edges, and the gate
+oxide of bias devices sees up to 83 mV above avdd for up to 0.6 us (doc/oxide.rst). The
+oxide row stays in signoff/pending.
+
+Whole-circuit ramp stopped under the trapezoidal method
+-------------------------------------------------------
+
+Bench wake, which starts from a supply ramp so that its operating point is the trivial one,
+stopped with "timestep too small" on the clock gate at 2.07 us at fast_warm (``signoff run``)
+and on an inverter at 0.13 us with a faster ramp. Both kit cells were switching with dvdd
+under 0.3 V. The bench now uses the gear method, which costs about twice the time points.
+
+Crosstalk bench named a schematic device
+----------------------------------------
+
+Bench crosstalk printed the current of an off select device through its schematic instance
+name. The extracted core renumbers its devices, so the line would void every run. The
+current is now printed by bench leakage, which runs on the schematic
+(``signoff sim signoff/indmux.toml leakage --schematic --corner fast_hot``, 0.067 nA).
+
+Core layout: DRC and LVS
+------------------------
+
+The first versions of layout/indmux_core.py failed as follows (``signoff run
+signoff/indmux_core.toml``), each fixed in the script:
+
+- Tie contacts merged into bars (CntB.a, CntB.a1, CntB.b2, Cnt.b, M1.c1), because the tie
+  strip beside the input devices overlapped the band's tie row. The strip now starts where
+  the row ends.
+- N-well 0.62 um from a substrate tie inside thick oxide (NW.f1), and an n-well tie too
+  close to the well edge (NW.e1). The well edges were moved in and the tie shortened.
+- Metal1 spacing at the select device (M1.b), where a second gate contact was drawn above it.
+- Metal3 spacing at the shield breaks (M3.b), where shield end caps came within 0.2 um of
+  node branches, and a Metal2 notch of 0.15 um (M2.b) at the reset branch.
+- LVS shorted the T-switch midpoint and a select drain to avss: a local coordinate was used
+  where a global one was meant, and a Metal1 strip ran down to the tie row.
+- LVS found the top tie row, the top capacitor plates and the resistor's avss end joined to
+  the rest of avss only through the substrate. The Metal2 shield under each node now also
+  joins the top and bottom tie rows.
+
+The extracted gain resistor's five segments print OSDI "V(i1,c) voltage is greater than
+specified by vmax" warnings. The gain on the extracted core (32.38 dB at tt) is within
+0.01 dB of the schematic's single 260 um device, which prints none.
+
+Rule script: a separation check that hid wide pairs
+---------------------------------------------------
+
+The first version of tools/rules.py passed two 0.5 um Metal1 lines 0.2 um apart, as the
+kit's own deck does, because KLayout's separation check is shielded by default and a wide
+line's own edges hide its neighbour. Shielding is now off. The kit's deck also flags only
+N+ areas that lie wholly beyond 20 um of a tie, while the script flags any part beyond
+20 um, as LU.b is worded. Its first farthest-point search took 36 s on a 300 x 180 um test
+layout, and now takes 2.2 s with arcs only at convex tie corners.
+
+Sequencer bench under Icarus
+----------------------------
+
+Icarus's $isunknown on a concatenation returned true for known values, so the bench uses
+a reduction XOR compared with x. After a forced net is released, the gates it drives update
+later in the same time step, so checks wait 1 ns after a release. Forcing one flop's
+delayed clock in the kit's Verilog clocked every flop on that net, because the delayed nets
+alias the cell's ports, so the gate-level bench forces the channel flops' output nets.
+
+Macro with the sequencer as transistors
+---------------------------------------
+
+``make macro`` runs cells/indmux.spice, the sequencer as 75 kit cells in transistors, at tt
+through WAKE into INTEGRATE. Its operating point went to nan under gmin and source stepping,
+and now converges with rshunt of 1e12. Its transient stopped with "timestep too small" on
+the clock buffer 0.6 to 0.9 ns into a clock edge, at 14 to 30.5 us depending on the variant,
+and a 0.3 ns shift of the clock moved or removed the stop. A 5 ns step cap, 5 ns clock edges,
+the trapezoidal method, itl4 of 100, maxord of 1 and a supply ramp did not help, and reltol
+of 1e-3 ran through but miscounted. KLU together with a 1 kohm clock source resistance ran
+to 40 us twice and to 31 us once, so the deck uses both, and it is not shown to be robust.
+The run that reached INTEGRATE took 338 s of analysis time (busy fell at 34.5 us, with rst0,
+sh0 and row0 at the core at 0, 3.3 and 3.3 V at 39 us).
+
+Crossing decks
+--------------
+
+The first crossing runs of bench startup failed with "unknown subckt", because that bench
+includes no cell, and tools/crossings.py now adds every cell that a bench uses. An
+``alter @vforce$ch[acmag]`` in bench mismatch was read by ngspice as an index into a
+variable and changed the DC value, which gave gains of -36 dB, so the bench alters each
+source by its own name.

@@ -8,12 +8,12 @@ drain and one cascode PMOS load, and each has its row-select transistor in its s
 the multiplexer sits inside the common-source gain stage. Reset ties the selected gate to
 the shared drain, which auto-zeroes the stage at every corner, and integration then moves
 OUT upward. A PMOS source follower in its own well drives OUT into 10 pF. A self-biased beta
-multiplier with a start-up sets every current, and a SystemVerilog sequencer on
-sg13g2_stdcell restarts the bias, holds reset and releases the shutter through 13
-cross-coupled level shifters.
+multiplier with a start-up sets every current and holds each lit cathode just above ground
+through a clamp device, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
+holds reset and releases the shutter through 13 cross-coupled level shifters.
 
 ```
- in0..in3 (photodiode cathodes)
+ in0..in3 (photodiode cathodes, each with a clamp from avdd)
     |  shutter
     +--------+------------------+ node: 2 x 5 pF cap_cmim + input gate
              |  reset T-switch  |
@@ -24,44 +24,52 @@ cross-coupled level shifters.
                            [row-select NMOS] x4
                                 |
                                avss
- bias: beta multiplier, start-up, power-down  -> pbias, pcasc, pfollow
+ bias: beta multiplier, start-up, power-down  -> pbias, pcasc, pfollow, vclamp
  sequencer (sg13g2_stdcell, dvdd) -> 13 level shifters -> rst, sh, row, pd
 ```
 
-The design, its ports and its figures are in doc/datasheet.rst. Design decisions that came
-from failures are in doc/failures.rst, and the design review's findings with the run that
-covers each are in doc/design_review.rst.
+The core (the four channels, the cascode load and the gain resistor) is drawn by a
+klayout.db script and simulated from its extraction in every bench. The design, its ports
+and its figures are in doc/datasheet.rst, the layout in doc/layout.rst. Design decisions that
+came from failures are in doc/failures.rst, and the design review's findings with the run
+that covers each are in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/indmux.toml` on the
-schematic (hand-written SPICE of every analog block with estimated wire loads, and the kit's
-standard cells as transistors). In the whole-circuit rows (function, scan, supply) the
-sequencer runs in d_cosim behind kit buffers, as described under Simulation notes. Nothing
-is extracted from a layout yet. The limits are the
-specification's.
+Every figure below comes from one run of `signoff run signoff/indmux.toml`, with the core
+extracted from its layout (capacitance only) and the bias, follower, level shifters and kit
+cells from their schematics. signoff's own table labels these rows "on the schematic"
+because those blocks have no layout; each bench also prints a net that only the extracted
+core has (core_source_v). In the whole-circuit rows (wake, function, scan, supply) the
+sequencer runs in d_cosim behind kit buffers, as described under Simulation notes. The
+limits are the specification's.
 
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
-| gain, node to OUT (dB) | 24 to 40 | 32.37 | 33.90 | 29.34 | 30.16 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.054 | 0.11 | 0.012 | 0.030 |
-| recovery error at 100 pA (%) | at most 10 | 0.0048 | 0.0073 | (not a row) | 0.11 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.31 | 0.32 | 0.27 | 0.30 |
-| wake-up to 1% with reset held (us) | at most 20 | 2.80 | 4.22 | 1.91 | 1.97 |
-| avdd current, active (uA) | at most 40 at tt | 20.2 | | | |
+| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.90 | 29.35 | 30.18 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.0045 | 0.045 | 0.0051 | 0.031 |
+| recovery error at 100 pA (%) | at most 10 | 0.00014 | 0.0027 | (not a row) | 0.12 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.0079 | 0.0074 | 0.0082 | 0.0087 |
+| wake-up to 1% with reset held (us) | at most 20 | 9.04 | 9.24 | 8.90 | 8.92 |
+| avdd current, active (uA) | at most 40 at tt | 21.5 | | | |
 | avdd current, power-down (uA) | at most 1 at fast_hot | | | 0.017 | |
-| whole circuit, OUT swing at 1 nA (V) | at least 0.7 | 1.89 | 1.52 | 1.63 | 1.62 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.064 | | | |
-| reset loop phase margin (deg) | at least 60 | 90.9 | 90.8 | 91.4 | 91.3 |
-| bias start-up to 90% (us) | at most 10 | 0.90 | 1.05 | 0.84 | 0.77 |
+| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.14 | 1.26 | 0.92 | 0.92 |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.34 | | | |
+| reset loop phase margin (deg) | at least 60 | 91.1 | 90.9 | 91.6 | 91.4 |
+| bias start-up to 90% (us) | at most 10 | 0.84 | 1.04 | 0.71 | 0.67 |
 | start-up current once up (nA) | at most 10 | 0.00018 | 0.0000093 | 0.064 | 0.014 |
 | sequencer bench failures and unknowns | 0 | 0 and 0 | | | |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.0053 | | | |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.0060 | | | |
+
+`signoff run signoff/indmux_core.toml` checks the drawn core alone: no DRC error, an LVS
+match, and the gain row on the extracted core at every corner (the same figures as above),
+and it plants two faults in the core's layout script, both caught.
 
 Four rows have no figure yet, because their parts are not built: the model's gain against
 the transistors and the sequencer's OpenROAD flow (routing violations, setup and hold
 slack). They stand in signoff/pending with every other part of the specification that is
-not built, and CI prints that list.
+not built, and with the oxide row, whose figure and three attempts are written there. CI
+prints that list.
 
 ## Sign-off
 
@@ -70,55 +78,68 @@ The project needs `signoff`, the sign-off command installed on the design machin
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 signoff/pending holds a row the verdict is at best SIGNOFF OPEN.
 
-The configuration is signoff/indmux.toml, of kind models, and it includes
-signoff/indmux.limits.toml, the project's copy of the locked corners and rows.
+The configuration signoff/indmux.toml, of kind models, holds every row of the
+specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
+corners and rows, and gives indmux_core its layout, so that every bench simulates the
+extracted core. signoff/indmux_core.toml, of kind analog, includes
+signoff/indmux_core.limits.toml and checks the drawn core: DRC, LVS, the gain row on the
+extracted core, and two planted faults under tests/faults/.
 
 ## Use
 
 Both commands do every set-up step on a fresh machine with the design tools (ngspice,
-Yosys, Icarus Verilog and `signoff`), installing Debian's packages and a Python for the
-measurement code under build/.
+Yosys, Icarus Verilog, KLayout, Magic, netgen and `signoff`), installing Debian's packages
+and a Python for the measurement code under build/.
 
 ```
 apt-get update && apt-get install -y make && make main
 apt-get update && apt-get install -y make && make test
 ```
 
-`make main` synthesises the sequencer and runs the whole circuit at tt with the four
-channels read in turn (bench scan). It prints the recovered photocurrent of each channel
-(recovered_N_na), with channel 0 as the calibration. `make test` runs the Python tests, the
-sequencer's testbench on the RTL and on the gate netlist. `make signoff` runs the whole
-sign-off, `make chart` remakes the gm*ro chart, and `make crossings` runs the level
-shifter's bench at the process, supply and temperature crossings that no locked corner
-holds.
+`make main` synthesises the sequencer, draws the core and runs the whole circuit at tt with
+the four channels read in turn (bench scan). It prints the recovered photocurrent of each
+channel (recovered_N_na), with channel 0 as the calibration. `make test` builds everything
+that plain `make` builds and runs the Python tests and the sequencer's testbench on the RTL
+and on the gate netlist. Other targets:
 
-CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. On a clean clone with an empty HOME
-it took 216 s of wall time on 8 cores (19 minutes of CPU), most of it in the sign-off run.
+| target | what it does |
+|---|---|
+| `make signoff` | the whole sign-off of signoff/indmux.toml |
+| `make layout` | draws the core into build/gds/indmux_core.gds |
+| `make rules` | the project's LU.b and wide-metal spacing script on the drawn core (run by CI) |
+| `make plots` | the function plot and the layout plot of doc/plots, each from the run in its caption |
+| `make chart` | the gm*ro chart |
+| `make crossings` | every block's shortest bench at the crossings that no locked corner holds (doc/crossings.rst) |
+| `make oxide` | every hv device above 3.3 V over a whole-circuit run (doc/oxide.rst) |
+| `make macro` | the macro with the sequencer as kit transistors, at tt |
+
+CI (.ci/run) installs what it uses, runs `make test` and `make rules`, then `signoff run` on
+each configuration in signoff/, and prints signoff/pending. Its wall time on a clean clone
+with an empty HOME is given in doc/failures.rst's last entry.
 
 ## Simulation notes
 
-The whole-circuit benches (function, scan, supply) run the sequencer in ngspice's d_cosim
-with Icarus, from the synthesised gate netlist and the kit's Verilog models, with a kit
-buffer as transistors on each of its outputs, so that no ideal source drives an analog
-block. The sequencer as 84 kit cells in transistors took 133 s of CPU for 40 clock cycles
-alone (3.3 s a cycle at tt, step capped at 10 ns). The whole circuit with it ran 36 us, 34
-clock cycles, in 112 s at tt with the step capped at 10 ns, and with any larger cap it
-stopped with "timestep too small" at a clock edge (doc/failures.rst). With d_cosim, bench
-function (700 us) takes about 100 s at one corner. Its transistor netlist,
-cells/indmux_seq.spice, is generated from the RTL by `make seq-netlist` and stays the
-macro's netlist in cells/indmux.spice. That netlist was checked only by a 2 us hand run at
-tt, which held the macro in OFF under rst_n; no bench runs it.
+The whole-circuit benches (wake, function, scan, supply) run the sequencer in ngspice's
+d_cosim with Icarus, from the synthesised gate netlist and the kit's Verilog models, with a
+kit buffer as transistors on each of its outputs, so that no ideal source drives an analog
+block. The sequencer as kit cells in transistors stalls the whole-circuit transient at clock
+edges (doc/failures.rst). Its transistor netlist, cells/indmux_seq.spice (75 cells), is
+generated from the RTL by `make seq-netlist` and stays the macro's netlist in
+cells/indmux.spice, which `make macro` runs at tt from rst_n release into INTEGRATE. That
+run is outside CI and took 338 s of analysis time. Bench wake starts from a supply ramp,
+dvdd before avdd, and runs under the gear method; bench function (700 us) takes about
+100 s at one corner.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; indmux_seq.spice is generated |
+| layout/ | the klayout.db script of the core, its make rules and its plot |
 | rtl/ | the sequencer, its testbench, its synthesis script and make rules |
 | benches/ | ngspice decks, the photodiode bench model, the d_cosim stand-in of the sequencer |
-| indmux/ | measurement code for the benches (slopes, windows, recovered current) |
-| tools/ | the gm*ro chart, the gate netlist to SPICE converter, the crossing runs, plots |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the lock, and the pending list |
-| doc/ | datasheet, design review, failures, plots |
+| indmux/ | measurement code for the benches (slopes, windows, swing, oxide stress) |
+| tools/ | the gm*ro chart, the gate netlist to SPICE converter, crossings, oxide, coupling, rules, plots |
+| tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the configurations, the copies of the lock, and the pending list |
+| doc/ | datasheet, layout, design review, failures, crossings, oxide list, plots |
