@@ -225,6 +225,13 @@ so bench recovery takes the dark slope over the window there, and by a linear fi
 other corners. An off select device carries 0.067 nA at fast_hot (bench leakage on the
 schematic).
 
+Channel matching comes from bench mismatch (20 fixed-seed mismatch samples at tt, extracted
+core). The gain of channel 0 less channel 1 has a sigma of 0.0060 dB, the worst of the six
+channel pairs in one sample is at most 0.017 dB, and the four channels' volts per charge,
+which the capacitor units set, spread by 0.26 to 0.44% (max less min over mean) in one
+sample. Without mismatch the extracted core already spreads 0.32%, so the layout sets most
+of it.
+
 The active avdd current at tt is 21.5 uA: 5 uA in the stage, 10 uA in the follower and the
 rest in the bias, including 1.25 uA for vclamp. The level shifters draw leakage only. In
 power-down at fast_hot the macro draws 0.017 uA from avdd.

@@ -5,7 +5,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if not os.environ.get("PDK_ROOT"):
+    raise RuntimeError("PDK_ROOT is not set, so the kit cannot be found")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 OSDI = KIT / "libs.tech/ngspice/osdi"

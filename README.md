@@ -126,7 +126,9 @@ block. The sequencer as kit cells in transistors stalls the whole-circuit transi
 edges (doc/failures.rst). Its transistor netlist, cells/indmux_seq.spice (75 cells), is
 generated from the RTL by `make seq-netlist` and stays the macro's netlist in
 cells/indmux.spice, which `make macro` runs at tt from rst_n release into INTEGRATE. That
-run is outside CI and took 338 s of analysis time. Bench wake starts from a supply ramp,
+run is outside CI and took 338 s of analysis time. ngspice warns "redefinition of .subckt sg13g2_inv_1" in signoff's runs, because signoff's
+cells file carries the kit inverter once for each block that uses it; both copies are the
+kit's own. Bench wake starts from a supply ramp,
 dvdd before avdd, and runs under the gear method; bench function (700 us) takes about
 100 s at one corner.
 
