@@ -39,18 +39,18 @@ xmn5 vclamp vclamp avss avss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd
 * mim rather than mos capacitors: a mos capacitor on a node held at its rail in power-down is
 * depleted, and the power-down switches' edges then kicked pbias, pcasc and pfollow up to
 * 89 mV above avdd and vclamp 75 mV below avss
-xcb pbias avdd cap_cmim w=10u l=10u
-xcc pcasc avdd cap_cmim w=10u l=10u
-xcf pfollow avdd cap_cmim w=10u l=10u
-xcv vclamp avss cap_cmim w=10u l=10u
-xcn nbias avss cap_cmim w=10u l=10u
+xcb pbias avdd cap_cmim w=25u l=25u
+xcc pcasc avdd cap_cmim w=25u l=25u
+xcf pfollow avdd cap_cmim w=25u l=25u
+xcv vclamp avss cap_cmim w=25u l=25u
+xcn nbias avss cap_cmim w=25u l=25u
 
 * power-down
-xpdb pbias pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpdc pcasc pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpdf pfollow pd_n avdd avdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpdv vclamp pd avss avss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpdn nbias pd avss avss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdb pbias pd_n avdd avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdc pcasc pd_n avdd avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdf pfollow pd_n avdd avdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdv vclamp pd avss avss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdn nbias pd avss avss sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up
 * starty is set high by xcy at power-up and by xmreset in power-down, and

@@ -11,8 +11,8 @@ LEAST_L_UM = {"nmos": 0.6, "pmos": 0.5}
 GROUNDS = {"0", "gnd"}
 # edges shorter than this are switching overshoot, not oxide stress
 HELD_S = 10e-9
-# solver rounding on a node at a rail
-ROUNDING_V = 1e-3
+# bench oxide runs at reltol 1e-3, which leaves a node at a 3.6 V rail uncertain by about 4 mV
+ROUNDING_V = 5e-3
 
 
 class OxideError(ValueError):

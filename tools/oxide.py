@@ -89,7 +89,8 @@ def main():
         "The bench passes through OFF, WAKE, INTEGRATE with OUT at the rail, RESET after start, a change",
         "to channel 1 and OFF again, with every input lit and the deselected channels at their clamps.",
         f"A device meets the rules when its L is at least {oxide.LEAST_L_UM['nmos']} um (NMOS) or"
-        f" {oxide.LEAST_L_UM['pmos']} um (PMOS) and neither its gate-source nor its gate-drain voltage exceeds avdd.",
+        f" {oxide.LEAST_L_UM['pmos']} um (PMOS) and neither its gate-source nor its gate-drain voltage exceeds avdd",
+        f"by more than {oxide.ROUNDING_V * 1e3:g} mV, the resolution of a run at reltol 1e-3.",
         "",
         *table(rows),
         "",
