@@ -31,7 +31,7 @@ At the auto-zeroed level the clamp draws femtoamperes.
 The bias is a self-biased beta multiplier (K = 8, rppd 1/190 um) near weak inversion. It
 makes pbias and pfollow, each of which sets 1.25 uA in a 2/4 um PMOS at tt, pcasc for the
 cascode and vclamp for the cathode clamps. Its start-up draws only leakage once the bias is
-up and in power-down. The bias nodes are decoupled by 10 x 10 um cap_cmim units. In
+up and in power-down. The bias nodes are decoupled by 25 x 25 um cap_cmim units. In
 power-down an NMOS holds the drain at avss.
 
 Ports
@@ -256,8 +256,8 @@ whose oxide can see the full avdd has L of 0.6 um or more, and every such PMOS 0
 more. ``make oxide`` lists every hv device whose gate-source, gate-drain or drain-source
 voltage exceeds 3.3 V over a whole-circuit run at fast_hot and at ss, -40 C and 3.6 V
 (doc/oxide.rst), and every one has those lengths. Held for 10 ns or longer, the shutters
-see at most 3.598 V and the input devices 3.370 V. At the power-down edges some bias devices
-still see up to 83 mV above avdd for under 0.6 us, which signoff/pending lists.
+see at most 3.598 V and the input devices 3.370 V. For under 0.5 us after the release of pd,
+some bias devices see up to 34 mV above avdd, which signoff/pending lists.
 
 Layout
 ------

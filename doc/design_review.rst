@@ -144,9 +144,9 @@ circuit as built at the corners and crossings. A reading of the sign-off logs ad
        WAKE, once the clamps have lifted the cathodes. The pd level shifter powers the bias
        down while dvdd is absent, and dvdd must rise before avdd (datasheet, Power-up).
      - ``make oxide`` (doc/oxide.rst). The shutters now see at most 3.598 V and the input
-       devices 3.370 V from gate to drain. Transients at the power-down edges still put up
-       to 83 mV above avdd on bias and reset devices for under 1 us, so the oxide row
-       stays in signoff/pending with its three attempts.
+       devices 3.370 V from gate to drain. After the release of pd the start-up transient still
+       puts up to 34 mV above avdd on bias devices for under 0.5 us, so the oxide row stays
+       in signoff/pending with its attempts.
    * - D2
      - A sel change within tens of picoseconds of a clock edge can leave the channel
        register with two hot bits for good, and an asynchronous start can leave the state

@@ -124,10 +124,14 @@ Bias nodes kicked past the rails at power-down edges
 
 In the same run, releasing pd kicked pbias 89 mV above avdd and vclamp 75 mV below avss. The
 decoupling capacitors were MOS gates, which are depleted while their node sits at its rail in
-power-down. They are now 10 x 10 um cap_cmim units, and nbias has one too. vclamp now dips
-31 mV, but pbias, pcasc, pfollow and nbias still leave the rails at the edges, and the gate
-oxide of bias devices sees up to 83 mV above avdd for up to 0.6 us (doc/oxide.rst). The
-oxide row stays in signoff/pending.
+power-down. They were replaced by 10 x 10 um cap_cmim units (bias devices then at 3.683 V
+across the oxide), and then by 25 x 25 um units, with power-down switches of half the width
+and nbias decoupled too (3.634 V). What remains comes from the start-up transient after the
+release: nbias dips about 30 mV below avss for under 0.5 us. A 50 x 50 um unit on nbias
+halved that, but slowed the start-up to 3.3 us at slow_cold, and was not kept. The start-up
+now takes 1.4 to 2.4 us over the corners, where it took 0.8 to 1.1 us, with a current
+overshoot of 9 to 15% instead of 23 to 61% (bench startup). The oxide row stays in
+signoff/pending (doc/oxide.rst).
 
 Whole-circuit ramp stopped under the trapezoidal method
 -------------------------------------------------------
