@@ -243,6 +243,13 @@ module indmux_seq_tb;
     run_row = 4'b0000;
   endtask
 
+  task automatic force_and_check(input logic [3:0] value);
+    #100;
+    force_row(value);
+    #10;
+    check("forced");
+  endtask
+
   task automatic rise();
     #(EDGE) clk = 1'b1;
     #1;
@@ -543,10 +550,7 @@ module indmux_seq_tb;
     tick(4);
     finish("sel 3", 3, RESET_CLOCKS, RESET_SHUT);
     tick(2);
-    #100;
-    force_row(4'b1001);
-    #10;
-    check("forced");
+    force_and_check(4'b1001);
     #50000;
     check("forced, clock stopped");
     tick();
@@ -554,20 +558,14 @@ module indmux_seq_tb;
 
     phase = "forced 0000 in integrate";
     tick(2);
-    #100;
-    force_row(4'b0000);
-    #10;
-    check("forced");
+    force_and_check(4'b0000);
     tick();
     finish(phase, 3, RESET_CLOCKS, RESET_SHUT);
 
     phase = "forced 1100 in reset";
     begin_reset();
     advance_to(6);
-    #100;
-    force_row(4'b1100);
-    #10;
-    check("forced");
+    force_and_check(4'b1100);
     expect_bits("rst while forced", rst, 4'b1100);
     tick();
     expect_count("count after mend", m_count, 0);
@@ -576,30 +574,21 @@ module indmux_seq_tb;
     phase = "forced 0000 in reset";
     begin_reset();
     advance_to(10);
-    #100;
-    force_row(4'b0000);
-    #10;
-    check("forced");
+    force_and_check(4'b0000);
     tick();
     finish(phase, 3, RESET_CLOCKS, RESET_SHUT);
 
     phase = "forced 0110 in wake";
     wake_from_off();
     advance_to(12);
-    #100;
-    force_row(4'b0110);
-    #10;
-    check("forced");
+    force_and_check(4'b0110);
     tick();
     expect_bits("shutters after mend", sh, 4'b0000);
     finish(phase, 3, WAKE_CLOCKS, WAKE_SHUT);
 
     phase = "forced 1010 in off";
     pd = 1'b1;
-    #100;
-    force_row(4'b1010);
-    #10;
-    check("forced");
+    force_and_check(4'b1010);
     pd = 1'b0;
     tick();
     finish(phase, 3, WAKE_CLOCKS, WAKE_SHUT);

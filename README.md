@@ -47,16 +47,16 @@ limits are the specification's.
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
 | gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.90 | 29.35 | 30.18 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.0045 | 0.045 | 0.0051 | 0.031 |
-| recovery error at 100 pA (%) | at most 10 | 0.00014 | 0.0027 | (not a row) | 0.12 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.0079 | 0.0074 | 0.0082 | 0.0087 |
-| wake-up to 1% with reset held (us) | at most 20 | 9.04 | 9.24 | 8.90 | 8.92 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.0050 | 0.044 | 0.0050 | 0.031 |
+| recovery error at 100 pA (%) | at most 10 | 0.000012 | 0.0029 | (not a row) | 0.12 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.0079 | 0.0074 | 0.0082 | 0.0088 |
+| wake-up to 1% with reset held (us) | at most 20 | 9.04 | 9.25 | 8.91 | 8.92 |
 | avdd current, active (uA) | at most 40 at tt | 21.5 | | | |
 | avdd current, power-down (uA) | at most 1 at fast_hot | | | 0.017 | |
 | whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.14 | 1.26 | 0.92 | 0.92 |
 | whole circuit, four-channel scan error (%) | at most 10 at tt | 0.34 | | | |
 | reset loop phase margin (deg) | at least 60 | 91.1 | 90.9 | 91.6 | 91.4 |
-| bias start-up to 90% (us) | at most 10 | 0.84 | 1.04 | 0.71 | 0.67 |
+| bias start-up to 90% (us) | at most 10 | 1.82 | 2.37 | 1.51 | 1.40 |
 | start-up current once up (nA) | at most 10 | 0.00018 | 0.0000093 | 0.064 | 0.014 |
 | sequencer bench failures and unknowns | 0 | 0 and 0 | | | |
 | channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.0060 | | | |
