@@ -58,8 +58,9 @@ the test or run that covers the fix, or says plainly that nothing covers it yet.
      - The cross-coupled PMOS has a current-limiting PMOS (0.5/4 um) in series. It still
        flips with a limiter ten times as wide (hand runs at ss and sf, -40 C, 3.6 V, 1.08 V,
        not kept).
-     - ``make crossings`` (outside CI) runs bench ls at ss, sf and fs at -40 C, 3.6 V and
-       1.08 V, and at ss and sf at 125 C. Every crossing flips.
+     - ``make crossings`` (outside CI, doc/crossings.rst) runs bench ls at ss, sf and fs at
+       -40 C, 3.6 V and 1.08 V, at sf and fs at 125 C and at the other crossings. Every
+       crossing flips.
    * - R6
      - At the 24 dB floor a 400 us run misses 0.7 V at 1 nA, and the sequencer as
        transistors costs 1 to 3 s a clock.

@@ -39,8 +39,8 @@ that covers each are in doc/design_review.rst.
 Every figure below comes from one run of `signoff run signoff/indmux.toml`, with the core
 extracted from its layout (capacitance only) and the bias, follower, level shifters and kit
 cells from their schematics. signoff's own table labels these rows "on the schematic"
-because those blocks have no layout; each bench also prints a net that only the extracted
-core has (core_source_v). In the whole-circuit rows (wake, function, scan, supply) the
+because those blocks have no layout; each bench that holds the core also prints a net that
+only the extracted core has (core_source_v). In the whole-circuit rows (wake, function, scan, supply) the
 sequencer runs in d_cosim behind kit buffers, as described under Simulation notes. The
 limits are the specification's.
 
