@@ -16,8 +16,13 @@ $(SEQ_BUILD)/indmux_seq.v: rtl/indmux_seq.sv rtl/synth.tcl
 	mkdir -p $(SEQ_BUILD)
 	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/synth.log -c rtl/synth.tcl
 
-cells/indmux_seq.spice: $(SEQ_BUILD)/indmux_seq.v tools/verilog_to_spice.py
-	python3 tools/verilog_to_spice.py $(SEQ_BUILD)/indmux_seq.v -o $@
+# kit cells as blackboxes, pins in the order of their SPICE subcircuits
+$(SEQ_BUILD)/cell_ports.v: tools/cell_ports.py $(SEQ_KIT)/spice/sg13g2_stdcell.spice
+	mkdir -p $(SEQ_BUILD)
+	python3 tools/cell_ports.py -o $@
+
+cells/indmux_seq.spice: $(SEQ_BUILD)/indmux_seq.v $(SEQ_BUILD)/cell_ports.v rtl/spice.tcl
+	yosys -q -l $(SEQ_BUILD)/spice.log -c rtl/spice.tcl -- indmux_seq $(SEQ_BUILD)/indmux_seq.v $(SEQ_BUILD)/cell_ports.v $@
 
 $(SEQ_BUILD)/seq_rtl.vvp: rtl/indmux_seq.sv rtl/indmux_seq_tb.sv
 	mkdir -p $(SEQ_BUILD)

@@ -1,4 +1,4 @@
-* port lines of three kit cells, devices left out
+* port lines of five kit cells, devices left out
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends sg13g2_inv_1
 
@@ -8,3 +8,9 @@
 .subckt sg13g2_dfrbp_1 Q Q_N CLK D
 + RESET_B VDD VSS
 .ends sg13g2_dfrbp_1
+
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends sg13g2_tiehi
+
+.subckt sg13g2_tielo L_LO VDD VSS
+.ends sg13g2_tielo

@@ -138,10 +138,10 @@ dvdd before avdd, and runs under the gear method; bench function (700 us) takes 
 |---|---|
 | cells/ | one block a file, hand-written SPICE; indmux_seq.spice is generated |
 | layout/ | the klayout.db script of the core, its make rules and its plot |
-| rtl/ | the sequencer, its testbench, its synthesis script and make rules |
+| rtl/ | the sequencer, its testbench, its synthesis and SPICE netlist scripts, its make rules |
 | benches/ | ngspice decks, the photodiode bench model, the d_cosim stand-in of the sequencer |
 | indmux/ | measurement code for the benches (slopes, windows, swing, oxide stress) |
-| tools/ | the gm*ro chart, the gate netlist to SPICE converter, crossings, oxide, coupling, rules, plots |
+| tools/ | the gm*ro chart, the kit cells' SPICE pin order, crossings, oxide, coupling, rules, plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the copies of the lock, and the pending list |
 | doc/ | datasheet, layout, design review, failures, crossings, oxide list, plots |
