@@ -33,7 +33,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save v(out) v(busy) v(dvdd) v(in0) v(xdut.xafe.xcore.node0) v(xdut.xafe.pd) v(xdut.xafe.rst0_h)
+save v(out) v(busy) v(dvdd) v(pd) v(in0) v(xdut.xafe.xcore.node0) v(xdut.xafe.pd) v(xdut.xafe.rst0_h)
 + v(xdut.xafe.sh0_h) v(xdut.xafe.row0_h) v(xdut.xafe.sh1_h) v(xdut.xafe.rst1_h) v(xdut.xafe.row1_h)
 + v(xdut.xafe.xcore.xch0_source)
 tran 0.1u 186u 0 0.2u
@@ -62,5 +62,8 @@ meas tran last_out_s when band=0 cross=last from=150u to=$&final_time
 let settle_us = (last_out_s - 150u) * 1e6
 let wake_us = (integrate_s - 150u) * 1e6
 print settle_us wake_us
+
+* waveforms for the datasheet
+wrdata out_wake.txt v(out) v(xdut.xafe.xcore.node0) v(pd)
 .endc
 .end

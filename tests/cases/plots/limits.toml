@@ -1,0 +1,11 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 3
+temp = -40
