@@ -7,6 +7,7 @@ PYTHON := $(VENV)/bin/python3
 
 include rtl/seq.mk
 include layout/layout.mk
+include flow/flow.mk
 
 .PHONY: all setup build test chart signoff main crossings clean
 
@@ -22,7 +23,7 @@ $(VENV)/bin/python3:
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q klayout==0.30.12
 	$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db"
 
-build: seq-netlist seq-cosim
+build: seq-netlist seq-cosim model
 
 test: setup build seq-test seq-gatesim
 	$(PYTHON) -m pytest -q tests
@@ -33,10 +34,34 @@ rules: setup build/gds/indmux_core.gds
 	$(PYTHON) tools/rules.py build/gds/indmux_core.gds --cell indmux_core
 
 # plots of the datasheet, each from the run named in its caption
-.PHONY: plots
-plots: setup build layout-plot
+GAIN_CORNERS := tt slow_cold fast_hot
+GAIN_TEMPERATURES := -40,0,27,85,125
+
+.PHONY: plots plots-function plots-recovery plots-gain plots-wake
+plots: layout-plot plots-function plots-recovery plots-gain plots-wake
+
+plots-function: setup build
 	signoff sim signoff/indmux.toml function --corner tt --out build/plots/function
 	$(PYTHON) tools/plot_function.py
+
+plots-recovery: setup build
+	signoff sim signoff/indmux.toml recovery --corner tt --out build/plots/recovery_tt
+	$(PYTHON) tools/plot_datasheet.py recovery --run build/plots/recovery_tt
+
+plots-gain: setup build
+	for corner in $(GAIN_CORNERS); do \
+	  signoff sim signoff/indmux.toml gain --corner $$corner --at temp=$(GAIN_TEMPERATURES) --out build/plots/gain_$$corner || exit 1; \
+	done
+	$(PYTHON) tools/plot_datasheet.py gain --runs $(addprefix build/plots/gain_,$(GAIN_CORNERS))
+
+plots-wake: setup build
+	signoff sim signoff/indmux.toml wake --corner tt --out build/plots/wake_tt
+	$(PYTHON) tools/plot_datasheet.py wake --run build/plots/wake_tt
+
+# tables of the datasheet and the README from the last make signoff
+.PHONY: figures
+figures: setup
+	$(PYTHON) tools/figures.py
 
 chart: setup
 	$(PYTHON) tools/gmro_chart.py --out doc/plots/gmro_chart.png
@@ -64,6 +89,24 @@ oxide: setup build
 
 macro: setup seq-netlist
 	signoff sim signoff/indmux.toml macro --corner tt --out build/signoff/macro
+
+# the channel's Verilog-A model, compiled for ngspice
+.PHONY: model
+model: build/model/indmux_channel.osdi
+
+build/model/indmux_channel.osdi: model/indmux_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# long records on the model, one fit a corner, outside CI (make -j4 model-records)
+MODEL_CORNERS := tt slow_cold fast_hot fast_warm
+.PHONY: model-records $(MODEL_CORNERS:%=model-fit-%)
+
+model-records: $(MODEL_CORNERS:%=model-fit-%)
+	$(PYTHON) tools/model_records.py
+
+$(MODEL_CORNERS:%=model-fit-%): setup build
+	signoff sim signoff/indmux.toml model --corner $(@:model-fit-%=%) --out build/model_records/$(@:model-fit-%=%)
 
 clean:
 	rm -rf build

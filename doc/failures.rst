@@ -195,7 +195,7 @@ alias the cell's ports, so the gate-level bench forces the channel flops' output
 Macro with the sequencer as transistors
 ---------------------------------------
 
-``make macro`` runs cells/indmux.spice, the sequencer as 75 kit cells in transistors, at tt
+``make macro`` runs cells/indmux.spice, the sequencer as 76 kit cells in transistors, at tt
 through WAKE into INTEGRATE. Its operating point went to nan under gmin and source stepping,
 and now converges with rshunt of 1e12. Its transient stopped with "timestep too small" on
 the clock buffer 0.6 to 0.9 ns into a clock edge, at 14 to 30.5 us depending on the variant,
@@ -214,3 +214,29 @@ includes no cell, and tools/crossings.py now adds every cell that a bench uses. 
 ``alter @vforce$ch[acmag]`` in bench mismatch was read by ngspice as an index into a
 variable and changed the DC value, which gave gains of -36 dB, so the bench alters each
 source by its own name.
+
+Model limit that lowered the gain at the auto-zeroed level
+----------------------------------------------------------
+
+The first channel model bent OUT into its upper limit with a soft minimum,
+out_max - k ln(1 + exp((out_max - out_linear) / k)), fitted to the node sweep of bench
+model. Where the bend is wide the slope at the auto-zeroed level is already below the
+stage gain, by 1 / (1 + exp(-(out_max - out_az) / k)). With the planted load_width fault
+(tests/faults/load_width.patch) the fit gave k = 0.56 V, and the model's gain at tt fell
+0.64 dB short of the transistors' (``signoff sim`` bench model, tt, on a patched copy). The
+model now scales the linear rise by its own bend, rise = u / (1 + |u / h|^p)^(1/p) with
+h = out_max - out_az, so the slope at the auto-zeroed level is the fitted gain whatever the
+bend. The same run then gives 0.003 dB.
+
+Planted fault not caught at every corner
+----------------------------------------
+
+The first choice of the circuit fault that must move a figure of the model tied the
+follower's n-well to avdd. Body effect lifted out_az by 0.53 V and lowered the gain by
+2.3 dB at tt (bench model on a patched copy), but bench function still read 0.76 V of
+linear swing at tt and 0.78 V at slow_cold (``signoff sim``, patched copy), above the 0.7 V
+limit, so the fault was caught only at the fast corners. The swing ends where the input
+device starves as drain rises, not at the follower, so a follower fault moves both ends of
+the swing together. The fault now halves the width of the load's current source in the
+layout, which halves the drain's room and leaves 0.33 to 0.39 V of swing at every corner
+(same runs).

@@ -1,0 +1,52 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import figures  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases/figures"
+
+
+def make(tmp_path, monkeypatch):
+    shutil.copytree(CASES, tmp_path / "case")
+    case = tmp_path / "case"
+    monkeypatch.setattr(sys, "argv", ["figures", "--run", str(case / "run"), "--limits", str(case / "limits.toml"),
+                                      "--out", str(case / "figures.rst"), "--readme", str(case / "README.md")])
+    return case
+
+
+def test_known_answer(tmp_path, monkeypatch):
+    case = make(tmp_path, monkeypatch)
+    assert figures.main() == 0
+    readme = (case / "README.md").read_text()
+    assert "| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.9 | 29.35 | not measured |" in readme
+    assert "| avdd current, active (uA) | at most 40 at tt | 21.46 |  |  |  |" in readme
+    assert "old table" not in readme and readme.endswith("after\n")
+    page = (case / "figures.rst").read_text()
+    assert "     - 0.3622" in page and "     - 41.54" in page
+    # the Miller part is c_gd (1 + gain_drain)
+    assert f"     - {5.19e-15 * 42.74 * 1e12:.3f}" in page
+
+
+def test_missing_values_fail(tmp_path, monkeypatch, capsys):
+    case = make(tmp_path, monkeypatch)
+    (case / "run/spec/values.csv").unlink()
+    assert figures.main() == 1
+    assert "no values" in capsys.readouterr().err
+
+
+def test_missing_flow_figure_fails(tmp_path, monkeypatch, capsys):
+    case = make(tmp_path, monkeypatch)
+    log = case / "run/spec/flow/tt/command.log"
+    log.write_text(log.read_text().replace("cells = 128\n", ""))
+    assert figures.main() == 1
+    assert "no cells" in capsys.readouterr().err
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(figures.FigureError):
+        figures.readme("no markers here\n", "| table |")

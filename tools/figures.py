@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Tables of the datasheet and the README from one run of signoff run signoff/indmux.toml."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "fast_hot", "fast_warm")
+
+ROWS = {
+    "gain": "gain, node to OUT (dB)",
+    "recovery": "recovery error, 300 pA to 10 nA (%)",
+    "recovery_100p": "recovery error at 100 pA (%)",
+    "crosstalk": "crosstalk, 10 nA step on a deselected input (%)",
+    "wake": "wake-up to 1% with reset held (us)",
+    "supply_active": "avdd current, active (uA)",
+    "supply_pd": "avdd current, power-down (uA)",
+    "function": "whole circuit, linear OUT swing at 1 nA (V)",
+    "scan": "whole circuit, four-channel scan error (%)",
+    "reset_loop": "reset loop phase margin (deg)",
+    "startup": "bias start-up to 90% (us)",
+    "startup_residual": "start-up current once up (nA)",
+    "model_gain": "model gain against the transistors (dB)",
+    "logic_bench": "sequencer bench failures",
+    "logic_reset": "sequencer unknown outputs after reset",
+    "flow_drc": "sequencer flow, routing and DRC violations",
+    "flow_setup": "sequencer flow, worst setup slack (ns)",
+    "flow_hold": "sequencer flow, worst hold slack (ns)",
+    "mismatch": "channel-to-channel gain sigma, 20 seeds (dB, stretch)",
+}
+
+PARAMETERS = (
+    ("v_az", "auto-zeroed node level v_az (V)", 1, ".4f"),
+    ("out_az", "OUT at the auto-zeroed level out_az (V)", 1, ".4f"),
+    ("gain", "gain, node to OUT", 1, ".2f"),
+    ("gain_drain", "gain, node to drain gain_drain", 1, ".2f"),
+    ("c_node", "node capacitance c_node (pF)", 1e12, ".3f"),
+    ("c_gd", "gate-drain capacitance c_gd (fF)", 1e15, ".2f"),
+    ("c_miller", "Miller part c_gd (1 + gain_drain) (pF)", 1e12, ".3f"),
+    ("out_max", "output upper limit out_max (V)", 1, ".3f"),
+    ("sharpness", "bend into the limit, sharpness", 1, ".2f"),
+    ("g_reset", "reset conductance g_reset (uS)", 1e6, ".1f"),
+    ("v_on", "switch threshold v_on (V)", 1, ".2f"),
+    ("v_floor", "clamp level of a lit node v_floor (V)", 1, ".3f"),
+)
+
+FLOW = ("violations", "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
+        "hold_slack_fast_ns", "cells", "core_area_um2", "die_area_um2")
+
+BEGIN, END = "<!-- figures begin -->", "<!-- figures end -->"
+
+
+class FigureError(ValueError):
+    pass
+
+
+def number(text):
+    value = float(text)
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def limit(row):
+    low, high = row.get("min"), row.get("max")
+    text = f"{number(low)} to {number(high)}" if low is not None and high is not None else (
+        f"at least {number(low)}" if low is not None else f"at most {number(high)}")
+    corners = row.get("corners")
+    if corners and len(corners) == 1 and not row["name"].startswith(("logic", "flow")):
+        text += f" at {corners[0]}"
+    return text
+
+
+def values(path):
+    """{row: {corner: value}} from signoff's values.csv."""
+    if not Path(path).is_file():
+        raise FigureError(f"{path}: no values; run signoff run signoff/indmux.toml first")
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                corner = record["where"].split(",")[0].strip()
+                found.setdefault(record["row"], {})[corner] = record["value"]
+            except (KeyError, AttributeError):
+                raise FigureError(f"{path}: unreadable record {record}") from None
+    return found
+
+
+def rows_table(limits, found):
+    header = "| row | limit | " + " | ".join(CORNERS) + " |"
+    lines = [header, "|" + "---|" * (len(CORNERS) + 2)]
+    for row in limits:
+        name = row["name"]
+        if name not in ROWS:
+            raise FigureError(f"row {name} has no label")
+        measured = found.get(name, {})
+        corners = row.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+            elif corner in measured and measured[corner] != "":
+                cells.append(number(measured[corner]))
+            else:
+                cells.append("not measured")
+        lines.append(f"| {ROWS[name]} | {limit(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def model_parameters(run):
+    """{corner: parameters} from the model bench's own record of each corner."""
+    found = {}
+    for corner in CORNERS:
+        path = Path(run) / "spec/model" / corner / "model.json"
+        if not path.is_file():
+            raise FigureError(f"{path}: the model bench left no parameters at {corner}")
+        parameters = json.loads(path.read_text())
+        parameters["c_miller"] = parameters["c_gd"] * (1 + parameters["gain_drain"])
+        found[corner] = parameters
+    return found
+
+
+def flow_figures(run):
+    path = Path(run) / "spec/flow/tt/command.log"
+    if not path.is_file():
+        raise FigureError(f"{path}: bench flow left no log")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in FLOW:
+            found[match.group(1)] = match.group(2)
+    missing = [name for name in FLOW if name not in found]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def rst_grid(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def page(limits, found, parameters, flow, run):
+    rows = []
+    for row in limits:
+        measured = found.get(row["name"], {})
+        corners = row.get("corners", CORNERS)
+        rows.append([ROWS[row["name"]], limit(row)] + [
+            ("" if corner not in corners else number(measured[corner]) if measured.get(corner, "") != "" else "not measured")
+            for corner in CORNERS])
+    model_rows = [[label] + [format(parameters[corner][key] * scale, form) for corner in CORNERS]
+                  for key, label, scale, form in PARAMETERS]
+    flow_rows = [
+        ["routing and DRC violations", flow["violations"]],
+        ["worst setup slack, slow corner (ns)", flow["setup_slack_slow_ns"]],
+        ["worst setup slack, fast corner (ns)", flow["setup_slack_fast_ns"]],
+        ["worst hold slack, slow corner (ns)", flow["hold_slack_slow_ns"]],
+        ["worst hold slack, fast corner (ns)", flow["hold_slack_fast_ns"]],
+        ["standard cells", flow["cells"]],
+        ["core area (um2)", flow["core_area_um2"]],
+        ["die area (um2)", flow["die_area_um2"]],
+    ]
+    return f""".. generated by make figures (tools/figures.py) from {run}; do not edit
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+{rst_grid(['Row', 'Limit'] + list(CORNERS), rows)}
+
+Model parameters
+~~~~~~~~~~~~~~~~
+
+{rst_grid(['Parameter'] + list(CORNERS), model_rows)}
+
+Sequencer layout
+~~~~~~~~~~~~~~~~
+
+{rst_grid(['Figure', 'Value'], flow_rows)}
+"""
+
+
+def readme(text, table):
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise FigureError("README.md must hold the figures markers exactly once")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{table}\n{END}{tail}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/indmux")
+    parser.add_argument("--limits", default="signoff/indmux.limits.toml")
+    parser.add_argument("--out", default="doc/figures.rst")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+    try:
+        limits = tomllib.loads(Path(args.limits).read_text())["spec"]
+        found = values(Path(args.run) / "spec/values.csv")
+        parameters = model_parameters(args.run)
+        flow = flow_figures(args.run)
+        text = readme(Path(args.readme).read_text(), rows_table(limits, found))
+    except (FigureError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(page(limits, found, parameters, flow, args.run))
+    Path(args.readme).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -123,7 +123,7 @@ The whole-circuit benches (wake, function, scan, supply) run the sequencer in ng
 d_cosim with Icarus, from the synthesised gate netlist and the kit's Verilog models, with a
 kit buffer as transistors on each of its outputs, so that no ideal source drives an analog
 block. The sequencer as kit cells in transistors stalls the whole-circuit transient at clock
-edges (doc/failures.rst). Its transistor netlist, cells/indmux_seq.spice (75 cells), is
+edges (doc/failures.rst). Its transistor netlist, cells/indmux_seq.spice (76 cells), is
 generated from the RTL by `make seq-netlist` and stays the macro's netlist in
 cells/indmux.spice, which `make macro` runs at tt from rst_n release into INTEGRATE. That
 run is outside CI and took 338 s of analysis time. ngspice warns "redefinition of .subckt sg13g2_inv_1" in signoff's runs, because signoff's

@@ -1,0 +1,7 @@
+# readme
+
+<!-- figures begin -->
+old table
+<!-- figures end -->
+
+after
