@@ -207,6 +207,8 @@ Model records
 These records run the channel's Verilog-A model, not the transistors, so they can be far
 longer than a sign-off bench. The parameters at each corner are the ones that bench model
 fitted to the extracted core in the runs build/model_records/CORNER of ``make model-records``.
+out_max is the asymptote of the model's bend. At the fast corners, where OUT bends early and
+gently, it lies above avdd, and the records keep OUT well below the rail.
 
 .. table:: Fitted parameters used
 
@@ -220,8 +222,7 @@ auto-zeroed level, less the dark slope, over the 1 nA slope less the dark slope 
 corner. Each lit run has a dark run of the same length beside it. The dark slope is taken over
 the same window where the dark run crosses it, and otherwise from a linear fit over the span of
 the lit run's window. The photodiode carries its dark current of 20 fA x 2^((T - 27 C) / 8 C).
-An error above
-{LIMIT_PCT:.0f} % is marked as a miss ({misses} of {len(CURRENTS) * len(corners)}).
+An error above {LIMIT_PCT:.0f} % is marked as a miss ({misses} of {len(CURRENTS) * len(corners)}).
 
 .. table:: Recovery error (%) on the model
 
