@@ -208,7 +208,7 @@ These records run the channel's Verilog-A model, not the transistors, so they ca
 longer than a sign-off bench. The parameters at each corner are the ones that bench model
 fitted to the extracted core in the runs build/model_records/CORNER of ``make model-records``.
 out_max is the asymptote of the model's bend. At the fast corners, where OUT bends early and
-gently, it lies above avdd, and the records keep OUT well below the rail.
+gently, it lies above avdd. The records read OUT only up to 0.75 V above its auto-zeroed level.
 
 .. table:: Fitted parameters used
 
