@@ -1,8 +1,8 @@
 indmux datasheet
 ================
 
-Operation
----------
+Design
+------
 
 indmux integrates the photocurrent of one of four photodiodes on that channel's 10 pF
 node and presents the node, amplified, at OUT. Each node is two 5 pF cap_cmim units in
@@ -166,12 +166,19 @@ macro sit below ground, and with dvdd up first every reset switch turns on and t
 grounded as avdd rises, so the nodes are returned to ground before their gates reach
 avdd. The whole-circuit benches raise dvdd within 1 us and then avdd over 10 us.
 
-Figures
--------
+Characteristics
+---------------
 
-The figures of the specification's rows at each corner are in the table of the README,
-from ``signoff run signoff/indmux.toml`` with the core extracted from its layout and the
-other blocks from their schematics. The levels below come from the same run.
+The tables below come from one run of ``signoff run signoff/indmux.toml`` (CI's run on a
+clean clone), with the core extracted from its layout (capacitance only) and the bias,
+follower, level shifters and kit cells simulated from their schematics. ``make figures``
+writes them from that run into doc/figures.rst and into the README's table. The limits are
+the specification's, and a blank cell is a corner at which the specification has no row.
+
+.. include:: figures.rst
+
+The levels below come from the same benches of an earlier sign-off run on the same
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +229,9 @@ other blocks from their schematics. The levels below come from the same run.
 A 0.7 V window at OUT is 0.22 pC at tt, or 220 us at 1 nA. At fast_hot the dark current of
 the bench photodiode (97 pA) crosses the recovery window within the span of the 100 pA run,
 so bench recovery takes the dark slope over the window there, and by a linear fit at the
-other corners. An off select device carries 0.067 nA at fast_hot (bench leakage on the
-schematic).
+other corners. Bench recovery subtracts the dark slope from the 1 nA slope, and bench model
+does not, so bench model's volts per charge of the transistors is about 10% higher at
+fast_hot, where the dark current is 10% of 1 nA. An off select device carries 0.067 nA at fast_hot (bench leakage on the schematic).
 
 Channel matching comes from bench mismatch (20 fixed-seed mismatch samples at tt, extracted
 core). The gain of channel 0 less channel 1 has a sigma of 0.0060 dB, the worst of the six
@@ -236,16 +244,107 @@ The active avdd current at tt is 21.5 uA: 5 uA in the stage, 10 uA in the follow
 rest in the bias, including 1.25 uA for vclamp. The level shifters draw leakage only. In
 power-down at fast_hot the macro draws 0.017 uA from avdd.
 
+Curves
+------
+
+.. image:: plots/recovery_tt.png
+
+OUT of channel 0 against time from the release of reset at 100 pA, 1 nA and 10 nA, from
+bench recovery at tt on the extracted core (``make plots-recovery``, run
+build/plots/recovery_tt). The shaded band is the recovery window, 0.05 to 0.75 V above OUT
+at the release. OUT steps by about 35 mV within 0.5 us of the release, below the window.
+
+.. image:: plots/gain_temperature.png
+
+Gain from the node to OUT against temperature at each process corner, each at its own
+supply, from bench gain on the extracted core (``make plots-gain``, runs
+build/plots/gain_tt, gain_slow_cold and gain_fast_hot, at -40, 0, 27, 85 and 125 C). The
+gain falls about 2.5 dB from -40 C to 125 C at each process corner.
+
+.. image:: plots/wake_tt.png
+
+Wake-up at tt, from bench wake on the extracted core (``make plots-wake``, run
+build/plots/wake_tt): OUT and node 0 from the release of pd with 10 nA on the selected
+input, reset held. The dip at about 8.5 us comes where the shutters come on at WAKE clock 8
+and the clamped cathode shares its charge with the node. OUT is within 1% of its final
+value from 9.0 us, and busy falls at 32.5 us.
+
 .. image:: plots/function_tt.png
 
-The plot shows bench function at tt (``make plots``): the sequencer wakes the bias with
-reset held, busy falls, and OUT then integrates 1 nA until the follower meets the rail.
+The plot shows bench function at tt (``make plots-function``): the sequencer wakes the bias
+with reset held, busy falls, and OUT then integrates 1 nA until the follower meets the rail.
 
 .. image:: plots/gmro_chart.png
 
 The chart of gm*ro and gm/Id of sg13_hv_nmos (``make chart``) set the input device. At
 1 um and 0.1 to 0.5 uA/um it gives 41 to 43 dB, above the 40 dB ceiling, so the gain is set
 by the rhigh shunt together with r_o of the input device (doc/failures.rst).
+
+Channel model
+-------------
+
+model/indmux_channel.va is a Verilog-A model of one channel, compiled for ngspice by
+OpenVAF (``make model``). Its ports are node, rst, row, out and avss, and it is continuous
+in time. With step = V(node) - v_az and u = -gain step, the equations are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - OUT
+     - out_az + u / (1 + \|u / h\|^p)^(1/p), with h = out_max - out_az and p the sharpness
+   * - node charge
+     - c_node step + c_gd (step - drain step), where drain moves by (OUT - out_az) gain_drain / gain
+   * - reset
+     - a conductance g_reset / (1 + exp(-(V(rst) - v_on) / v_width)) from the node to v_az
+   * - output drive
+     - g_out / (1 + exp(-(V(row) - v_on) / v_width)) towards the OUT level, so four models can share OUT
+   * - clamp
+     - a lit node left to integrate stops near v_floor
+
+The slope of OUT at the auto-zeroed level is the gain, whatever the bend. In the linear
+range the integration capacitance is c_node + c_gd (1 + gain_drain), where the second term
+is the Miller part. The photodiode's own 2.5 pF lies outside the model, as in the benches.
+
+Bench model (``python3 -m indmux.model``, a command bench whose cells are the core, the
+bias, the follower and the level shifters) fits the parameters at each corner from the
+front end with the extracted core. An operating point with reset held gives v_az and
+v_floor (a deselected node lit at 1 nA), and an AC current into the node gives g_reset.
+With reset open and the node held at v_az, an AC run at 10 Hz gives gain_drain, and two AC
+runs at 100 Hz with drain free and with drain held by 1 F give the node capacitance with and
+without its Miller part. A DC sweep of the node from v_az - 0.15 V gives out_az and gain
+(from a quadratic fit within 3 mV of v_az) and out_max and p (least squares over the sweep).
+v_on is half of avdd, and v_width (50 mV), g_out (1 mS) and the clamp's conductance (1 uS)
+are set, not fitted. The bench then runs the model. model.gain_error_db is the difference
+between the model's AC gain at 10 Hz and the transistors' at that corner, and it also prints
+the volts per charge of both, each from 1 nA integrated from the release of reset over the
+recovery window. The fitted parameters at each corner are in the table above.
+
+out_max is the asymptote of the model's bend, not the rail. At the fast corners, where OUT
+bends early and gently, it lies above avdd, and the model should not be read within about
+0.3 V of avdd. ``make -j4 model-records`` runs records that are too long for CI on the model
+at each corner: recovery from 10 pA to 100 nA, and a scan of four channels over 32 rounds.
+Their results, misses included, are in doc/model_records.rst.
+
+Sequencer
+---------
+
+The sequencer (rtl/indmux_seq.sv) is synthesised by Yosys onto sg13g2_stdcell
+(``make seq-netlist``). The gate netlist runs in the whole-circuit benches through d_cosim,
+and Yosys's write_spice turns it into cells/indmux_seq.spice (76 cells), the macro's
+netlist, with the pins of each kit cell in the order of the kit's SPICE netlist. Bench logic
+runs its self-checking testbench on the RTL.
+
+Bench flow (``make flow``) takes the same RTL through the kit's stock OpenROAD flow for
+ihp-sg13g2 with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate
+on early and late delays. Its figures are in the table "Sequencer layout" above. Timing is
+read after the flow with one corner's Liberty at a time and the flow's extraction. rst_n and
+pd are asynchronous and carry a 200 ns bound, and the other inputs and outputs have 100 ns of
+external delay in a 1000 ns clock, so the setup slack reflects that budget rather than the
+logic. The flow adds hold buffers on the synchroniser inputs. Routing violations, antenna
+violations and the kit's KLayout DRC (density left out) are counted together. The routed
+sequencer is a separate layout from the drawn core, and the macro's top level is not drawn.
 
 Gate oxide
 ----------
@@ -262,11 +361,9 @@ some bias devices see up to 34 mV above avdd, which signoff/pending lists.
 Layout
 ------
 
-The core is 250.8 x 152.6 um. Its floorplan, shielding, checks and node coupling are in
-doc/layout.rst.
+The core measures 250.8 x 152.6 um (37,783 um2). Its floorplan, shielding, checks and node
+coupling are in doc/layout.rst.
 
-Not yet in this datasheet
--------------------------
+.. image:: plots/indmux_core_layout.png
 
-The Verilog-A model and the sequencer's layout are not built, and signoff/pending lists
-them. The bias, follower and level shifters are simulated from their schematics.
+The plot is made by ``make layout-plot`` from the GDS that ``make layout`` draws.

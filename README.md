@@ -29,8 +29,11 @@ holds reset and releases the shutter through 13 cross-coupled level shifters.
 ```
 
 The core (the four channels, the cascode load and the gain resistor) is drawn by a
-klayout.db script and simulated from its extraction in every bench. The design, its ports
-and its figures are in doc/datasheet.rst, the layout in doc/layout.rst. Design decisions that
+klayout.db script and simulated from its extraction in every bench. A Verilog-A model of the
+channel is fitted to the transistors at each corner, and the sequencer is taken through the
+kit's stock OpenROAD flow. The design, its ports, its figures and the model are in
+doc/datasheet.rst, the layout in doc/layout.rst, and long records on the model in
+doc/model_records.rst. Design decisions that
 came from failures are in doc/failures.rst, and the design review's findings with the run
 that covers each are in doc/design_review.rst.
 
@@ -44,32 +47,22 @@ only the extracted core has (core_source_v). In the whole-circuit rows (wake, fu
 sequencer runs in d_cosim behind kit buffers, as described under Simulation notes. The
 limits are the specification's.
 
-| row | limit | tt | slow_cold | fast_hot | fast_warm |
-|---|---|---|---|---|---|
-| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.90 | 29.35 | 30.18 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.0050 | 0.044 | 0.0050 | 0.031 |
-| recovery error at 100 pA (%) | at most 10 | 0.000012 | 0.0029 | (not a row) | 0.12 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.0079 | 0.0074 | 0.0082 | 0.0088 |
-| wake-up to 1% with reset held (us) | at most 20 | 9.04 | 9.25 | 8.91 | 8.92 |
-| avdd current, active (uA) | at most 40 at tt | 21.5 | | | |
-| avdd current, power-down (uA) | at most 1 at fast_hot | | | 0.017 | |
-| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.14 | 1.26 | 0.92 | 0.92 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.34 | | | |
-| reset loop phase margin (deg) | at least 60 | 91.1 | 90.9 | 91.6 | 91.4 |
-| bias start-up to 90% (us) | at most 10 | 1.82 | 2.37 | 1.51 | 1.40 |
-| start-up current once up (nA) | at most 10 | 0.00018 | 0.0000093 | 0.064 | 0.014 |
-| sequencer bench failures and unknowns | 0 | 0 and 0 | | | |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.0060 | | | |
+<!-- figures begin -->
+<!-- figures end -->
+
+The model's parameters at each corner and the sequencer's routed area are in the datasheet,
+from the same run.
 
 `signoff run signoff/indmux_core.toml` checks the drawn core alone: no DRC error, an LVS
 match, and the gain row on the extracted core at every corner (the same figures as above),
-and it plants two faults in the core's layout script, both caught.
+and it plants two faults in the core's layout script, both caught. signoff/indmux.toml
+plants two more: the load's current source drawn at half its width in the core's layout,
+which moves the model's gain, auto-zeroed level and limit and is caught by bench function
+at every corner, and a RESET count one clock short in the RTL, caught by bench logic.
 
-Four rows have no figure yet, because their parts are not built: the model's gain against
-the transistors and the sequencer's OpenROAD flow (routing violations, setup and hold
-slack). They stand in signoff/pending with every other part of the specification that is
-not built, and with the oxide row, whose figure and three attempts are written there. CI
-prints that list.
+signoff/pending holds one row of the project's own, the gate oxide of some bias devices for
+under 0.5 us after the release of pd, with its best figure and four attempts. CI prints that
+list.
 
 ## Sign-off
 
@@ -81,9 +74,11 @@ signoff/pending holds a row the verdict is at best SIGNOFF OPEN.
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
 corners and rows, and gives indmux_core its layout, so that every bench simulates the
-extracted core. signoff/indmux_core.toml, of kind analog, includes
-signoff/indmux_core.limits.toml and checks the drawn core: DRC, LVS, the gain row on the
-extracted core, and two planted faults under tests/faults/.
+extracted core. Bench model and bench flow are command benches: the first fits and checks
+the channel model at each corner, the second runs the sequencer's flow once.
+signoff/indmux_core.toml, of kind analog, includes signoff/indmux_core.limits.toml and checks
+the drawn core: DRC, LVS, the gain row on the extracted core, and two planted faults. The
+four planted faults are patches under tests/faults/.
 
 ## Use
 
@@ -107,7 +102,11 @@ and on the gate netlist. Other targets:
 | `make signoff` | the whole sign-off of signoff/indmux.toml |
 | `make layout` | draws the core into build/gds/indmux_core.gds |
 | `make rules` | the project's LU.b and wide-metal spacing script on the drawn core (run by CI) |
-| `make plots` | the function plot and the layout plot of doc/plots, each from the run in its caption |
+| `make plots` | every plot of doc/plots, each from the run in its caption |
+| `make model` | compiles the channel's Verilog-A model with OpenVAF (part of plain `make`) |
+| `make -j4 model-records` | fits the model at each corner and runs the long records of doc/model_records.rst |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, with its figures |
+| `make figures` | the tables of doc/figures.rst and of this README from the last `make signoff` |
 | `make chart` | the gm*ro chart |
 | `make crossings` | every block's shortest bench at the crossings that no locked corner holds (doc/crossings.rst) |
 | `make oxide` | every hv device above 3.3 V over a whole-circuit run (doc/oxide.rst) |
@@ -126,7 +125,7 @@ block. The sequencer as kit cells in transistors stalls the whole-circuit transi
 edges (doc/failures.rst). Its transistor netlist, cells/indmux_seq.spice (76 cells), is
 generated from the RTL by `make seq-netlist` and stays the macro's netlist in
 cells/indmux.spice, which `make macro` runs at tt from rst_n release into INTEGRATE. That
-run is outside CI and took 338 s of analysis time. ngspice warns "redefinition of .subckt sg13g2_inv_1" in signoff's runs, because signoff's
+run is outside CI, and its last run, on the netlist from write_spice, took 252 s of analysis time. ngspice warns "redefinition of .subckt sg13g2_inv_1" in signoff's runs, because signoff's
 cells file carries the kit inverter once for each block that uses it; both copies are the
 kit's own. Bench wake starts from a supply ramp,
 dvdd before avdd, and runs under the gear method; bench function (700 us) takes about
@@ -139,9 +138,11 @@ dvdd before avdd, and runs under the gear method; bench function (700 us) takes 
 | cells/ | one block a file, hand-written SPICE; indmux_seq.spice is generated |
 | layout/ | the klayout.db script of the core, its make rules and its plot |
 | rtl/ | the sequencer, its testbench, its synthesis and SPICE netlist scripts, its make rules |
+| model/ | the channel's Verilog-A model |
+| flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
 | benches/ | ngspice decks, the photodiode bench model, the d_cosim stand-in of the sequencer |
-| indmux/ | measurement code for the benches (slopes, windows, swing, oxide stress) |
-| tools/ | the gm*ro chart, the kit cells' SPICE pin order, crossings, oxide, coupling, rules, plots |
+| indmux/ | measurement code for the benches (slopes, windows, swing, oxide stress, the model's fit, the flow's figures) |
+| tools/ | the gm*ro chart, the kit cells' SPICE pin order, crossings, oxide, coupling, rules, plots, model records, figure tables |
 | tests/ | pytest tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the copies of the lock, and the pending list |
-| doc/ | datasheet, layout, design review, failures, crossings, oxide list, plots |
+| doc/ | datasheet and its figure tables, layout, design review, failures, crossings, oxide list, model records, plots |
