@@ -169,8 +169,9 @@ avdd. The whole-circuit benches raise dvdd within 1 us and then avdd over 10 us.
 Characteristics
 ---------------
 
-The tables below come from one run of ``signoff run signoff/indmux.toml`` (CI's run on a
-clean clone), with the core extracted from its layout (capacitance only) and the bias,
+The tables below come from one run of ``signoff run signoff/indmux.toml``, CI's run on a
+clean clone of the commit that brought the channel model and the flow (324 s of wall time),
+with the core extracted from its layout (capacitance only) and the bias,
 follower, level shifters and kit cells simulated from their schematics. ``make figures``
 writes them from that run into doc/figures.rst and into the README's table. The limits are
 the specification's, and a blank cell is a corner at which the specification has no row.
@@ -342,7 +343,9 @@ on early and late delays. Its figures are in the table "Sequencer layout" above.
 read after the flow with one corner's Liberty at a time and the flow's extraction. rst_n and
 pd are asynchronous and carry a 200 ns bound, and the other inputs and outputs have 100 ns of
 external delay in a 1000 ns clock, so the setup slack reflects that budget rather than the
-logic. The flow adds hold buffers on the synchroniser inputs. Routing violations, antenna
+logic. The routed sequencer holds 128 cells, against 76 in the netlist of rtl/synth.tcl,
+because the flow adds its own buffering, the clock tree and hold buffers on the synchroniser
+inputs. Routing violations, antenna
 violations and the kit's KLayout DRC (density left out) are counted together. The routed
 sequencer is a separate layout from the drawn core, and the macro's top level is not drawn.
 

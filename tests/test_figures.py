@@ -25,11 +25,13 @@ def test_known_answer(tmp_path, monkeypatch):
     readme = (case / "README.md").read_text()
     assert "| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.9 | 29.35 | not measured |" in readme
     assert "| avdd current, active (uA) | at most 40 at tt | 21.46 |  |  |  |" in readme
+    assert "| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.005982 |  |  |  |" in readme
     assert "old table" not in readme and readme.endswith("after\n")
     page = (case / "figures.rst").read_text()
     assert "     - 0.3622" in page and "     - 41.54" in page
     # the Miller part is c_gd (1 + gain_drain)
     assert f"     - {5.19e-15 * 42.74 * 1e12:.3f}" in page
+    assert "     - 3221" in page and "     - 2035.76" in page
 
 
 def test_missing_values_fail(tmp_path, monkeypatch, capsys):

@@ -36,8 +36,8 @@ ROWS = {
 PARAMETERS = (
     ("v_az", "auto-zeroed node level v_az (V)", 1, ".4f"),
     ("out_az", "OUT at the auto-zeroed level out_az (V)", 1, ".4f"),
-    ("gain", "gain, node to OUT", 1, ".2f"),
-    ("gain_drain", "gain, node to drain gain_drain", 1, ".2f"),
+    ("gain", "gain, node to OUT (V/V)", 1, ".2f"),
+    ("gain_drain", "gain, node to drain gain_drain (V/V)", 1, ".2f"),
     ("c_node", "node capacitance c_node (pF)", 1e12, ".3f"),
     ("c_gd", "gate-drain capacitance c_gd (fF)", 1e15, ".2f"),
     ("c_miller", "Miller part c_gd (1 + gain_drain) (pF)", 1e12, ".3f"),
@@ -49,7 +49,9 @@ PARAMETERS = (
 )
 
 FLOW = ("violations", "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
-        "hold_slack_fast_ns", "cells", "core_area_um2", "die_area_um2")
+        "hold_slack_fast_ns", "cells", "stdcell_area_um2", "core_area_um2", "die_area_um2")
+CHECKS = (("volts_per_nc_transistors", "volts per charge, transistors (V/nC)"),
+          ("volts_per_nc_model", "volts per charge, model (V/nC)"))
 
 BEGIN, END = "<!-- figures begin -->", "<!-- figures end -->"
 
@@ -71,6 +73,13 @@ def limit(row):
     if corners and len(corners) == 1 and not row["name"].startswith(("logic", "flow")):
         text += f" at {corners[0]}"
     return text
+
+
+def corners_of(row):
+    """The corners a row is judged at: its own list, tt for a mismatch row, else every corner."""
+    if "corners" in row:
+        return row["corners"]
+    return ("tt",) if "samples" in row else CORNERS
 
 
 def values(path):
@@ -96,7 +105,7 @@ def rows_table(limits, found):
         if name not in ROWS:
             raise FigureError(f"row {name} has no label")
         measured = found.get(name, {})
-        corners = row.get("corners", CORNERS)
+        corners = corners_of(row)
         cells = []
         for corner in CORNERS:
             if corner not in corners:
@@ -118,23 +127,29 @@ def model_parameters(run):
             raise FigureError(f"{path}: the model bench left no parameters at {corner}")
         parameters = json.loads(path.read_text())
         parameters["c_miller"] = parameters["c_gd"] * (1 + parameters["gain_drain"])
+        checks = printed(Path(run) / "spec/model" / corner / "command.log", [name for name, _ in CHECKS])
+        parameters.update({name: float(value) for name, value in checks.items()})
         found[corner] = parameters
     return found
 
 
-def flow_figures(run):
-    path = Path(run) / "spec/flow/tt/command.log"
+def printed(path, names):
+    """{name: text} of the 'name = value' lines that a command bench printed."""
     if not path.is_file():
-        raise FigureError(f"{path}: bench flow left no log")
+        raise FigureError(f"{path}: the bench left no log")
     found = {}
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in FLOW:
+        if match and match.group(1) in names:
             found[match.group(1)] = match.group(2)
-    missing = [name for name in FLOW if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise FigureError(f"{path}: no {', '.join(missing)}")
     return found
+
+
+def flow_figures(run):
+    return printed(Path(run) / "spec/flow/tt/command.log", FLOW)
 
 
 def rst_grid(header, rows):
@@ -149,19 +164,21 @@ def page(limits, found, parameters, flow, run):
     rows = []
     for row in limits:
         measured = found.get(row["name"], {})
-        corners = row.get("corners", CORNERS)
+        corners = corners_of(row)
         rows.append([ROWS[row["name"]], limit(row)] + [
             ("" if corner not in corners else number(measured[corner]) if measured.get(corner, "") != "" else "not measured")
             for corner in CORNERS])
     model_rows = [[label] + [format(parameters[corner][key] * scale, form) for corner in CORNERS]
                   for key, label, scale, form in PARAMETERS]
+    model_rows += [[label] + [f"{parameters[corner][key]:.0f}" for corner in CORNERS] for key, label in CHECKS]
     flow_rows = [
         ["routing and DRC violations", flow["violations"]],
         ["worst setup slack, slow corner (ns)", flow["setup_slack_slow_ns"]],
         ["worst setup slack, fast corner (ns)", flow["setup_slack_fast_ns"]],
         ["worst hold slack, slow corner (ns)", flow["hold_slack_slow_ns"]],
         ["worst hold slack, fast corner (ns)", flow["hold_slack_fast_ns"]],
-        ["standard cells", flow["cells"]],
+        ["standard cells, tap and fill left out", flow["cells"]],
+        ["standard-cell area (um2)", flow["stdcell_area_um2"]],
         ["core area (um2)", flow["core_area_um2"]],
         ["die area (um2)", flow["die_area_um2"]],
     ]

@@ -15,3 +15,11 @@ name = "flow_hold"
 figure = "flow.hold_slack_ns"
 min = 0
 corners = ["tt"]
+
+[[spec]]
+name = "mismatch"
+figure = "mismatch.delta_db"
+max = 0.3
+samples = 20
+statistic = "sigma"
+stretch = true

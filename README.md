@@ -39,7 +39,8 @@ that covers each are in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/indmux.toml`, with the core
+Every figure below comes from one run of `signoff run signoff/indmux.toml` (CI's run on a
+clean clone), written here by `make figures`, with the core
 extracted from its layout (capacitance only) and the bias, follower, level shifters and kit
 cells from their schematics. signoff's own table labels these rows "on the schematic"
 because those blocks have no layout; each bench that holds the core also prints a net that
@@ -48,6 +49,27 @@ sequencer runs in d_cosim behind kit buffers, as described under Simulation note
 limits are the specification's.
 
 <!-- figures begin -->
+| row | limit | tt | slow_cold | fast_hot | fast_warm |
+|---|---|---|---|---|---|
+| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.9 | 29.35 | 30.18 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.005 | 0.0441 | 0.004979 | 0.03108 |
+| recovery error at 100 pA (%) | at most 10 | 1.217e-05 | 0.002912 |  | 0.1151 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.00793 | 0.007362 | 0.008162 | 0.008752 |
+| wake-up to 1% with reset held (us) | at most 20 | 9.041 | 9.246 | 8.905 | 8.923 |
+| avdd current, active (uA) | at most 40 at tt | 21.46 |  |  |  |
+| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.0171 |  |
+| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.14 | 1.26 | 0.92 | 0.92 |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.3358 |  |  |  |
+| reset loop phase margin (deg) | at least 60 | 91.07 | 90.9 | 91.56 | 91.4 |
+| bias start-up to 90% (us) | at most 10 | 1.819 | 2.375 | 1.506 | 1.401 |
+| start-up current once up (nA) | at most 10 | 0.0001794 | 9.316e-06 | 0.06395 | 0.01354 |
+| model gain against the transistors (dB) | at most 1 | 0.0084 | 0.0093 | 0.0096 | 0.0084 |
+| sequencer bench failures | at most 0 | 0 |  |  |  |
+| sequencer unknown outputs after reset | at most 0 | 0 |  |  |  |
+| sequencer flow, routing and DRC violations | at most 0 | 0 |  |  |  |
+| sequencer flow, worst setup slack (ns) | at least 0 | 99.54 |  |  |  |
+| sequencer flow, worst hold slack (ns) | at least 0 | 0.1212 |  |  |  |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.005982 |  |  |  |
 <!-- figures end -->
 
 The model's parameters at each corner and the sequencer's routed area are in the datasheet,
@@ -68,8 +90,10 @@ list.
 
 The project needs `signoff`, the sign-off command installed on the design machine (read
 `signoff help`). It runs the benches at the locked corners and holds each figure to the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
-signoff/pending holds a row the verdict is at best SIGNOFF OPEN.
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row of
+the specification listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI both
+configurations end in SIGNOFF PASS. The one item left in signoff/pending, oxide_run, is a
+check of the project's own that signoff does not run, and CI prints it.
 
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
@@ -114,7 +138,8 @@ and on the gate netlist. Other targets:
 
 CI (.ci/run) installs what it uses, runs `make test` and `make rules`, then `signoff run` on
 each configuration in signoff/, and prints signoff/pending. On a clean clone with an empty
-HOME it took 227 s of wall time on 8 cores, most of it in the sign-off of indmux.
+HOME it took 324 s of wall time on 8 cores, most of it in the sign-off of indmux (174 s
+for the rows, 122 s for its two planted faults).
 
 ## Simulation notes
 
