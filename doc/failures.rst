@@ -224,7 +224,7 @@ model. Where the bend is wide the slope at the auto-zeroed level is already belo
 stage gain, by 1 / (1 + exp(-(out_max - out_az) / k)). With the planted load_width fault
 (tests/faults/load_width.patch) the fit gave k = 0.56 V, and the model's gain at tt fell
 0.64 dB short of the transistors' (``signoff sim`` bench model, tt, on a patched copy). The
-model now scales the linear rise by its own bend, rise = u / (1 + |u / h|^p)^(1/p) with
+model now scales the linear rise by its own bend, rise = u / (1 + \|u / h\|^p)^(1/p) with
 h = out_max - out_az, so the slope at the auto-zeroed level is the fitted gain whatever the
 bend. The same run then gives 0.003 dB.
 
