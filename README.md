@@ -138,8 +138,8 @@ and on the gate netlist. Other targets:
 
 CI (.ci/run) installs what it uses, runs `make test` and `make rules`, then `signoff run` on
 each configuration in signoff/, and prints signoff/pending. On a clean clone with an empty
-HOME it took 324 s of wall time on 8 cores, most of it in the sign-off of indmux (174 s
-for the rows, 122 s for its two planted faults).
+HOME it took 313 s of wall time on 8 cores, most of it in the sign-off of indmux (161 s
+for the rows, 123 s for its two planted faults).
 
 ## Simulation notes
 
