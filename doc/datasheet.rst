@@ -178,8 +178,7 @@ the specification's, and a blank cell is a corner at which the specification has
 
 .. include:: figures.rst
 
-The levels below come from the same benches of an earlier sign-off run on the same
-extracted core.
+The levels below are read from the logs of the same run's benches, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +344,9 @@ pd are asynchronous and carry a 200 ns bound, and the other inputs and outputs h
 external delay in a 1000 ns clock, so the setup slack reflects that budget rather than the
 logic. The routed sequencer holds 128 cells, against 76 in the netlist of rtl/synth.tcl,
 because the flow adds its own buffering, the clock tree and hold buffers on the synchroniser
-inputs. Routing violations, antenna
-violations and the kit's KLayout DRC (density left out) are counted together. The routed
+inputs. The violations count the detailed router's markers, the antenna nets that
+OpenROAD's check_antennas finds, and the items of the kit's KLayout DRC deck run with
+--no_density, because density is judged on the whole chip. The routed
 sequencer is a separate layout from the drawn core, and the macro's top level is not drawn.
 
 Gate oxide

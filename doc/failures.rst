@@ -240,3 +240,13 @@ device starves as drain rises, not at the follower, so a follower fault moves bo
 the swing together. The fault now halves the width of the load's current source in the
 layout, which halves the drain's room and leaves 0.33 to 0.39 V of swing at every corner
 (same runs).
+
+Stock flow re-encoding the Gray state
+-------------------------------------
+
+The first run of the sequencer through the kit's stock OpenROAD flow (``make flow``)
+synthesised the two-bit Gray-coded state as a four-bit one-hot register (state_q[3:0]),
+because the flow's Yosys extracts and recodes state machines. busy and rst decode the state
+bits, and with two bits changing at a transition they could glitch. flow/config.mk now
+passes -nofsm in SYNTH_ARGS, as rtl/synth.tcl does, so the routed sequencer keeps the
+encoding of the RTL.

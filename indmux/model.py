@@ -81,9 +81,8 @@ cload out 0 10p
 def run(folder, name, deck):
     """Run one deck on one thread in folder; a failed run raises."""
     folder = Path(folder)
-    env = os.environ.get("PDK_ROOT")
-    osdi = Path(env) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name_}" for name_ in KIT_OSDI]
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / library}" for library in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
