@@ -37,8 +37,8 @@ rules: setup build/gds/indmux_core.gds
 GAIN_CORNERS := tt slow_cold fast_hot
 GAIN_TEMPERATURES := -40,0,27,85,125
 
-.PHONY: plots plots-function plots-recovery plots-gain plots-wake
-plots: layout-plot plots-function plots-recovery plots-gain plots-wake
+.PHONY: plots plots-function plots-recovery plots-gain plots-wake plots-psrr
+plots: layout-plot plots-function plots-recovery plots-gain plots-wake plots-psrr
 
 plots-function: setup build
 	signoff sim signoff/indmux.toml function --corner tt --out build/plots/function
@@ -58,6 +58,10 @@ plots-wake: setup build
 	signoff sim signoff/indmux.toml wake --corner tt --out build/plots/wake_tt
 	$(PYTHON) tools/plot_datasheet.py wake --run build/plots/wake_tt
 
+plots-psrr: setup build
+	signoff sim signoff/indmux.toml psrr_ac --corner tt --out build/plots/psrr_tt
+	$(PYTHON) tools/plot_psrr.py --run build/plots/psrr_tt
+
 # tables of the datasheet and the README from the last make signoff
 .PHONY: figures
 figures: setup
@@ -66,8 +70,10 @@ figures: setup
 chart: setup
 	$(PYTHON) tools/gmro_chart.py --out doc/plots/gmro_chart.png
 
+# signoff sim prints the figures, and the scan's own log the applied current beside each recovered one
 main: setup build
-	signoff sim signoff/indmux.toml scan --corner tt
+	signoff sim signoff/indmux.toml scan --corner tt --out build/sim/main
+	grep '^channel' build/sim/main/spec/scan/tt/post.log
 
 signoff: setup build
 	signoff run signoff/indmux.toml

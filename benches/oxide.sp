@@ -25,10 +25,12 @@ xlow low low_in dvdd 0 sg13g2_buf_1
 xbusy busy_n busy dvdd 0 sg13g2_inv_1
 
 * every input lit; channels 2 and 3 are never selected and sit at their clamps
+* overload=1 (signoff sim --at overload=1) drives channel 3 with 1 uA for the whole run
+.param overload = 0
 iphoto0 in0 0 dc 10n
 iphoto1 in1 0 dc 10n
 iphoto2 in2 0 dc 10n
-iphoto3 in3 0 dc 1n
+iphoto3 in3 0 dc {overload > 0.5 ? 1u : 1n}
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
@@ -44,5 +46,6 @@ tran 0.1u 460u 0 0.5u
 write oxide.raw
 meas tran saturated_v max v(out) from=186u to=260u
 meas tran busy_end_v find v(busy) at=459u
+meas tran cathode3_min_v min v(in3)
 .endc
 .end

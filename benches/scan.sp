@@ -7,11 +7,9 @@ scan: whole macro, four channels selected in turn at four photocurrents
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd_d}
 
-* clock runs through wake and each reset, and stops while a channel integrates
+* clock runs throughout, integration included, as a host runs it
 vclock clock_in 0 pulse(0 {vdd_d} 0.5u 2n 2n 0.498u 1u)
-vclocken clock_enable 0 pwl(0 {vdd_d} 40.25u {vdd_d} 40.252u 0 95.25u 0 95.252u {vdd_d} 120.25u {vdd_d} 120.252u 0
-+ 225.25u 0 225.252u {vdd_d} 250.25u {vdd_d} 250.252u 0 465.25u 0 465.252u {vdd_d} 490.25u {vdd_d} 490.252u 0)
-xclock clk clock_in clock_enable dvdd 0 sg13g2_and2_1
+xclock clk clock_in dvdd 0 sg13g2_buf_1
 vreset reset_in 0 pwl(0 0 2.2u 0 2.202u {vdd_d})
 xreset rst_n reset_in dvdd 0 sg13g2_buf_1
 vsel0 sel0_in 0 pwl(0 0 96.2u 0 96.202u {vdd_d} 226.2u {vdd_d} 226.202u 0 466.2u 0 466.202u {vdd_d})

@@ -12,7 +12,7 @@ vpd_n pd_n_drive 0 pwl(0 0 {tramp} {vdd} {tpd} {vdd} {tpd+tedge} 0 {trel} 0 {tre
 rpd pd_drive pd 1k
 rpd_n pd_n_drive pd_n 1k
 
-xbias pd pd_n pbias pcasc pfollow vclamp avdd_bias 0 indmux_bias
+xbias pd pd_n pbias pcasc ncasc pfollow vclamp avdd_bias 0 indmux_bias
 
 * core load: source, cascode, input device as a diode
 xsource source_drain pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u

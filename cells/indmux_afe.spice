@@ -26,10 +26,10 @@ Xlsw2 row2 row2_h row2_hn dvdd avdd avss indmux_ls
 Xlsw3 row3 row3_h row3_hn dvdd avdd avss indmux_ls
 
 * bias
-Xbias pd pd_n pbias pcasc pfollow vclamp avdd avss indmux_bias
+Xbias pd pd_n pbias pcasc ncasc pfollow vclamp avdd avss indmux_bias
 
 * core
-Xcore in0 in1 in2 in3 drain pbias pcasc rst0_h rst1_h rst2_h rst3_h
+Xcore in0 in1 in2 in3 drain pbias pcasc ncasc rst0_h rst1_h rst2_h rst3_h
 + sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp avdd avss indmux_core
 
 * drain held at avss in power-down

@@ -14,14 +14,14 @@ XMip off on avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMin off on avss avss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends indmux_tswitch
 
-.subckt indmux_channel in node drain rst sh row vclamp avdd avss
+.subckt indmux_channel in node mid tail drain rst sh row vclamp avdd avss
 * integration capacitor, two units in parallel
 XC1 node avss cap_cmim w=57.7u l=57.7u ; 5 pF, under the 5625 um2 limit of one mim device
 XC2 node avss cap_cmim w=57.7u l=57.7u
 
 * input device with row select in its source
-XMin drain node source avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; weak inversion near 0.2 ua/um, l 1u keeps cgd small
-XMrow source row avss avss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; w/l 10, a few kohm in the source
+XMin mid node source avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; weak inversion near 0.2 ua/um, l 1u keeps cgd small
+XMrow source row tail avss sg13_hv_nmos w=24u l=0.6u ng=4 as=4.08p ad=5.28p ps=28.08u pd=36.72u ; in series with the degeneration, so its avdd-driven gate must move the gain little
 
 * reset to the shared drain
 Xreset drain node rst avdd avss indmux_tswitch
@@ -30,8 +30,9 @@ Xreset drain node rst avdd avss indmux_tswitch
 XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cathode clamp
-* a lit deselected cathode is held near ground from avdd rather than by its own junction, so
-* no shutter, t-switch or input gate sees more than avdd, and no clamp current enters the
-* substrate. it draws about 15 na at 0 v, a femtoampere at the auto-zeroed level.
-XMclamp avdd vclamp in avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/80 of the vclamp diode's w/l
+* a lit deselected cathode is held just above ground from avdd rather than by its own junction,
+* so no oxide sees more than avdd and no clamp current enters the substrate. at twice the
+* vclamp diode's w/l it carries 1 ua with the cathode still above ground, and the body effect
+* of a cathode at the auto-zeroed level leaves it femtoamperes.
+XMclamp avdd vclamp in avss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends indmux_channel

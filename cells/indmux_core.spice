@@ -2,17 +2,24 @@
 
 .include indmux_channel.spice
 
-.subckt indmux_core in0 in1 in2 in3 drain pbias pcasc rst0 rst1 rst2 rst3
+.subckt indmux_core in0 in1 in2 in3 drain pbias pcasc ncasc rst0 rst1 rst2 rst3
 + sh0 sh1 sh2 sh3 row0 row1 row2 row3 vclamp avdd avss
-Xch0 in0 node0 drain rst0 sh0 row0 vclamp avdd avss indmux_channel
-Xch1 in1 node1 drain rst1 sh1 row1 vclamp avdd avss indmux_channel
-Xch2 in2 node2 drain rst2 sh2 row2 vclamp avdd avss indmux_channel
-Xch3 in3 node3 drain rst3 sh3 row3 vclamp avdd avss indmux_channel
+Xch0 in0 node0 mid tail drain rst0 sh0 row0 vclamp avdd avss indmux_channel
+Xch1 in1 node1 mid tail drain rst1 sh1 row1 vclamp avdd avss indmux_channel
+Xch2 in2 node2 mid tail drain rst2 sh2 row2 vclamp avdd avss indmux_channel
+Xch3 in3 node3 mid tail drain rst3 sh3 row3 vclamp avdd avss indmux_channel
 
 * cascode load
 XMsrc cascode pbias avdd avdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 bias units, 5 ua
 XMcas drain pcasc cascode avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* gain setting shunt
-XRload drain avss avss rhigh w=0.5u l=260u ; lowers the load to set the gain with ro of the input device
+* input cascode
+* the gain resistor must set the output resistance, so the input side is cascoded to many
+* times its value and r_o of the input device no longer enters the gain
+XMncas drain ncasc mid avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; density of the ncasc diode
+
+* degeneration and gain resistor
+* gain = rload / (rsrc + 1/gm), all rhigh like the bias resistor, and gm = ln K / R_B tracks them
+XRsrc tail avss avss rhigh w=0.5u l=18u ; about 1/gm of the input device times 4.6, linearises it
+XRload drain avss avss rhigh w=0.5u l=780u ; drawn as one device in 15 stripes
 .ends indmux_core

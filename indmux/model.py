@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .recovery import WINDOW, lit_slope
+from .recovery import WINDOW, dark_slope, lit_slope
 from .traces import TraceError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,22 +161,31 @@ wrdata sweep.txt v(xdut.xcore.node0) v(out)
 
 
 def transistor_transient(env, folder):
-    in0 = f"iphoto in0 0 dc {PHOTOCURRENT:.6g}\nxpd0 in0 0 photodiode"
     reset = f"vrst rst_in 0 pwl(0 {{vdd_d}} {RELEASE:.6g} {{vdd_d}} {RELEASE + 2e-9:.9g} 0)"
-    circuit = transistor_circuit(env, in0, reset)
-    deck = f"""model check: transistors integrating 1 nA on channel 0
+    traces = {}
+    for name, current in (("1n", PHOTOCURRENT), ("dark", 0.0)):
+        in0 = f"iphoto in0 0 dc {current:.6g}\nxpd0 in0 0 photodiode"
+        circuit = transistor_circuit(env, in0, reset)
+        deck = f"""model check: transistors integrating {name} on channel 0
 {circuit}
 .options abstol=1e-15
 .control
 save v(out) v(rst0)
 tran 0.5u 480u 0 0.5u
-wrdata transistors_1n.txt v(out) v(rst0)
+wrdata transistors_{name}.txt v(out) v(rst0)
 .endc
 .end
 """
-    run(folder, "transistors_1n", deck)
-    time, (out, reset) = read(Path(folder) / "transistors_1n.txt", 2)
-    return lit_slope(time, out, reset)[0] / PHOTOCURRENT * 1e-9
+        run(folder, f"transistors_{name}", deck)
+        traces[name] = read(Path(folder) / f"transistors_{name}.txt", 2)
+    return dark_subtracted(traces["1n"], traces["dark"])
+
+
+def dark_subtracted(lit, dark):
+    """Volts per nC at 1 nA less the dark run's slope, as bench recovery calibrates."""
+    slope, start, stop = lit_slope(lit[0], *lit[1])
+    dark_value = dark_slope(dark[0], *dark[1], (start, stop))[0]
+    return (slope - dark_value) / PHOTOCURRENT * 1e-9
 
 
 # fit
@@ -259,13 +268,15 @@ def model_gain_db(parameters, folder, temp):
 
 def model_volts_per_nc(parameters, folder, temp):
     vdd = 2 * parameters["v_on"]
-    body = (f"vrst rst 0 pwl(0 {vdd:.6g} {RELEASE:.6g} {vdd:.6g} {RELEASE + 2e-9:.9g} 0)\n"
-            f"iphoto node 0 dc {PHOTOCURRENT:.6g}\nxpd0 node 0 photodiode")
-    control = "tran 0.5u 480u 0 0.5u\nwrdata model_1n.txt v(out) v(rst)"
-    deck = model_deck(parameters, "model check: the model integrating 1 nA", body, control, temp)
-    run(folder, "model_1n", deck)
-    time, (out, reset) = read(Path(folder) / "model_1n.txt", 2)
-    return lit_slope(time, out, reset)[0] / PHOTOCURRENT * 1e-9
+    traces = {}
+    for name, current in (("1n", PHOTOCURRENT), ("dark", 0.0)):
+        body = (f"vrst rst 0 pwl(0 {vdd:.6g} {RELEASE:.6g} {vdd:.6g} {RELEASE + 2e-9:.9g} 0)\n"
+                f"iphoto node 0 dc {current:.6g}\nxpd0 node 0 photodiode")
+        control = f"tran 0.5u 480u 0 0.5u\nwrdata model_{name}.txt v(out) v(rst)"
+        deck = model_deck(parameters, f"model check: the model integrating {name}", body, control, temp)
+        run(folder, f"model_{name}", deck)
+        traces[name] = read(Path(folder) / f"model_{name}.txt", 2)
+    return dark_subtracted(traces["1n"], traces["dark"])
 
 
 def report(parameters, transistor_db, model_db, transistor_vpc, model_vpc):

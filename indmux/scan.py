@@ -55,10 +55,13 @@ def main():
         print(f"scan: {error}", file=sys.stderr)
         return 1
     errors = ratio_errors_pct(measured)
-    # channel 0 is the calibration, so its recovered current is its bench value
-    for channel, slope in enumerate(measured):
+    recovered = [CURRENTS[0] * slope / measured[0] for slope in measured]
+    print("channel 0 is the calibration: its slope sets volts per charge, so it recovers its applied current exactly")
+    for channel, (current, value) in enumerate(zip(CURRENTS, recovered)):
+        print(f"channel {channel}: applied {current * 1e9:g} nA, recovered {value * 1e9:.4g} nA")
+    for channel, (slope, value) in enumerate(zip(measured, recovered)):
         print(f"slope_{channel}_v_per_ms = {slope * 1e-3:.5g}")
-        print(f"recovered_{channel}_na = {CURRENTS[0] * slope / measured[0] * 1e9:.4g}")
+        print(f"recovered_{channel}_na = {value * 1e9:.4g}")
     for channel, error in enumerate(errors, 1):
         print(f"error_{channel}_pct = {error:.4g}")
     print(f"error_pct = {max(errors):.4g}")

@@ -28,6 +28,9 @@ BOTTOM_TAB = 50.0
 LANES = {0: 58.4, 3: 56.4, 1: 54.4, 2: 52.4}
 LANE_SHIELDS = [59.4, 57.4, 55.4, 53.4, 51.4]
 BOTTOM_OWNERS = [3, 2, 1, 0]
+MID_BUS = 22.4
+TAIL_BUS = 4.5
+TIE_STRIP = 45.0
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -79,15 +82,14 @@ def place(name, params, x, y):
 
 # one finger, gate contact above the channel, terminal pads below it
 class Mos:
-    def __init__(self, kind, width, length, x, y, gate_above=True):
+    def __init__(self, kind, width, length, x, y):
         place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
         self.x, self.y, self.width, self.length = x, y, width, length
         self.left = (x + 0.15, y - 0.6)
         self.right = (x + length + 0.53, y - 0.6)
         self.gate = (x + 0.34 + length / 2, y + width + 0.40)
-        if gate_above:
-            rect("poly", x + 0.34, y + width, x + 0.34 + length, y + width + 0.55)
-            contact(*self.gate)
+        rect("poly", x + 0.34, y + width, x + 0.34 + length, y + width + 0.55)
+        contact(*self.gate)
 
     def pad(self, side, upper=1):
         px, py = self.left if side == "left" else self.right
@@ -158,8 +160,8 @@ def channel(index):
     def stack(x, y, lower, upper):
         via(*at(x, y), lower, upper)
 
-    def mos(kind, width, length, x, y, gate_above=True):
-        return Mos(kind, width, length, *at(x, y), gate_above)
+    def mos(kind, width, length, x, y):
+        return Mos(kind, width, length, *at(x, y))
 
     def local(point):
         return point[0] - index * PITCH, point[1] - BAND
@@ -178,7 +180,7 @@ def channel(index):
     # switches in their tie ring
     tap_ring(*at(15.0, 4.0), *at(31.9, 23.0))
     box("m1", 16.0, 0.3, 16.4, 4.3)
-    clamp = mos("nmosHV", 0.5, 4, 16.5, 16.0)
+    clamp = mos("nmosHV", 4, 1, 16.5, 16.0)
     shutter = mos("nmosHV", 1, 0.6, 22.5, 16.0)
     series_a = mos("nmosHV", 1, 0.6, 25.0, 16.0)
     series_b = mos("nmosHV", 1, 0.6, 27.5, 16.0)
@@ -217,9 +219,10 @@ def channel(index):
     path("m2", [(29.9, 12.7), (local(pullup.gate)[0], 12.7), local(pullup.gate)], 0.3)
 
     # clamp gate from the vclamp bus, shutter gate, input
-    stack(*local(clamp.gate), 1, 3)
-    path("m3", [local(clamp.gate), (18.84, 26.0)], 0.4)
-    stack(18.84, 26.0, 3, 4)
+    clamp_x, clamp_y = local(clamp.gate)
+    stack(clamp_x, clamp_y, 1, 3)
+    path("m3", [(clamp_x, clamp_y), (clamp_x, 26.0)], 0.4)
+    stack(clamp_x, 26.0, 3, 4)
     stack(*local(shutter.gate), 1, 2)
     stack(21.8, 15.4, 1, 2)
 
@@ -232,35 +235,45 @@ def channel(index):
     box("poly", 38.34, 11.25, 39.34, 12.0)
     box("poly", 39.72, 11.25, 40.72, 12.0)
     square("cont", *at(39.53, 11.40), 0.16)
-    box("m1", 38.07, 10.15, 40.99, 10.45)
+    box("m1", 38.07, 10.15, 41.17, 10.45)
     box("m1", 38.07, 10.15, 38.23, 12.0)
     box("m1", 40.83, 10.15, 40.99, 12.0)
     box("m1", 39.45, 22.0, 39.61, 22.6)
     stack(39.53, 11.40, 1, 3)
-    stack(39.53, 22.4, 1, 4)
-    path("m4", [(39.53, 22.4), (39.53, 24.5)], 0.4)
+    stack(39.53, MID_BUS, 1, 5)
 
-    # select device
-    # its gate is contacted below the channel, since the input device's source join sits above it
-    select = mos("nmosHV", 6, 0.6, 38.0, 3.5, gate_above=False)
-    select.extend_up("left", at(0, 10.45)[1])
-    box("poly", 38.34, 2.55, 38.94, 3.5)
-    square("cont", *at(38.64, 2.70), 0.16)
-    stack(38.64, 2.70, 1, 2)
-    box("m1", 39.05, 6.35, 40.01, 6.65)
+    # select device, four fingers
+    # the gates are joined and contacted below the channel, since the input device's source join sits above
+    # it, and the tail strips pass over the poly join to their own bar
+    place("nmosHV", {"w": "24u", "l": "0.6u", "ng": "4"}, *at(38.0, 3.5))
+    box("poly", 38.34, 2.55, 41.88, 2.85)
+    for finger in range(4):
+        left = 38.34 + finger * 0.98
+        box("poly", left, 2.55, left + 0.6, 3.5)
+    square("cont", *at(39.13, 2.70), 0.16)
+    stack(39.13, 2.70, 1, 2)
+    for strip in (0, 2, 4):
+        left = 38.07 + strip * 0.98
+        box("m1", left, 1.6, left + 0.16, 3.5)
+    for strip in (1, 3):
+        left = 38.07 + strip * 0.98
+        box("m1", left, 9.5, left + 0.16, 10.45)
+    box("m1", 38.07, 1.6, 42.15, 1.9)
+    stack(40.11, 1.75, 1, 5)
+    path("m5", [(40.11, 1.75), (40.11, TAIL_BUS)], 0.4)
 
     # dummies and the ties beside them
     dummy(10, 1, *at(35.7, 12.0))
     dummy(10, 1, *at(41.7, 12.0))
     dummy(6, 0.6, *at(36.2, 3.5))
-    dummy(6, 0.6, *at(39.78, 3.5))
+    dummy(6, 0.6, *at(42.72, 3.5))
     box("m1", 35.3, 0.3, 35.6, 11.59)
     box("m1", 35.3, 11.21, 35.8, 11.59)
     box("m1", 35.3, 2.71, 36.3, 3.09)
-    box("m1", 43.3, 11.21, 44.7, 11.59)
-    box("m1", 40.9, 2.71, 44.7, 3.09)
+    box("m1", 43.3, 11.21, TIE_STRIP + 0.3, 11.59)
+    box("m1", 43.9, 2.71, TIE_STRIP + 0.3, 3.09)
     # the strip starts where the band's tie row ends: overlapping tie contacts merge into bars that the deck refuses
-    tap_line(*at(44.4, 0.8), *at(45.0, 23.0))
+    tap_line(*at(TIE_STRIP, 0.8), *at(TIE_STRIP + 0.6, 23.0))
 
     # node spine with avss beside and below it
     path("m3", [(SPINE, 1.0), (SPINE, 29.0)], 0.4)
@@ -296,10 +309,15 @@ def channel(index):
     stack(37.0, 12.2, 2, 3)
 
     # controls to the top edge
-    path("m2", [(38.64, 2.70), (35.0, 2.70)], 0.3)
+    path("m2", [(39.13, 2.70), (35.0, 2.70)], 0.3)
     for name, x, y in (("in", 21.8, 15.4), ("sh", 23.14, 17.4), ("rst", 26.9, 17.4), ("row", 35.0, 2.70)):
         path("m2", [(x, y), (x, HEIGHT - BAND - 0.2)], 0.3)
         label(f"{name}{index}", "m2", *at(x, HEIGHT - BAND - 0.4))
+
+    # inner nets that the benches probe, named as in the extracted netlist
+    # without labels these nets go unnamed in a layout that does not match its schematic
+    label(f"node{index}", "m3", *at(SPINE, 20.0))
+    label(f"xch{index}_source", "m1", *at(39.6, 10.3))
 
 
 def capacitors():
@@ -373,11 +391,15 @@ def band():
     # buses
     rect("m4", 5.0, BAND + 24.3, WIDTH - 5.0, BAND + 24.7)
     rect("m4", 15.0, BAND + 25.8, WIDTH - 15.0, BAND + 26.2)
+    rect("m5", 5.0, BAND + MID_BUS - 0.3, WIDTH - 5.0, BAND + MID_BUS + 0.3)
+    rect("m5", 5.0, BAND + TAIL_BUS - 0.3, WIDTH - 5.0, BAND + TAIL_BUS + 0.3)
     rect("m5", 0.5, BAND + 13.0, WIDTH - 0.5, BAND + 15.0)
     label("drain", "m4", WIDTH / 2, BAND + 24.5)
     label("vclamp", "m4", WIDTH / 2, BAND + 26.0)
     label("avdd", "m5", WIDTH / 2, BAND + 14.0)
     label("avss", "m5", WIDTH / 2, MARGIN + 1.0)
+    label("mid", "m5", WIDTH / 2, BAND + MID_BUS)
+    label("tail", "m5", WIDTH / 2, BAND + TAIL_BUS)
 
     # cascode load in the middle n-well strip
     left = 2 * PITCH
@@ -395,29 +417,85 @@ def band():
         wire("m2", [device.gate, (device.gate[0], HEIGHT - 0.2)], 0.3)
         label(name, "m2", device.gate[0], HEIGHT - 0.4)
 
-    # gain resistor, five straight segments in series under the top row
-    segments, length, pitch, start = 5, 52, 2.0, 46.0
-    bottom = TOP_ROW + 3.0
-    for n in range(segments):
-        place("rhigh", {"w": "0.5u", "l": f"{length}u", "b": "0"}, start + n * pitch, bottom)
-    low, high = bottom - 0.28, bottom + length + 0.28
-    for n in range(segments - 1):
-        y = high if n % 2 == 0 else low
-        x = start + n * pitch
-        rect("m1", x + 0.02, y - 0.13, x + pitch + 0.48, y + 0.13)
-    rect("m1", start - 1.0, low - 0.13, start + 0.48, low + 0.13)
-    via(start - 1.0, low, 1, 3)
-    wire("m3", [(start - 1.0, low), (start - 1.0, BAND + 24.5)], 0.4)
-    via(start - 1.0, BAND + 24.5, 3, 4)
-    end = start + (segments - 1) * pitch
-    rect("m1", end + 0.02, high - 0.13, end + 2.2, high + 0.13)
-    via(end + 2.0, high, 1, 5)
+
+def input_cascode():
+    # left of the middle, drawn like an input device between its own ties
+    def at(x, y):
+        return PITCH + x, BAND + y
+
+    def box(name, x1, y1, x2, y2):
+        rect(name, *at(x1, y1), *at(x2, y2))
+
+    place("nmosHV", {"w": "20u", "l": "1u", "ng": "2"}, *at(52.0, 12.0))
+    box("poly", 52.34, 11.25, 54.72, 11.55)
+    box("poly", 52.34, 11.25, 53.34, 12.0)
+    box("poly", 53.72, 11.25, 54.72, 12.0)
+    square("cont", *at(53.53, 11.40), 0.16)
+    box("m1", 52.07, 10.15, 54.99, 10.45)
+    box("m1", 52.07, 10.15, 52.23, 12.0)
+    box("m1", 54.83, 10.15, 54.99, 12.0)
+    box("m1", 53.45, 22.0, 53.61, 22.6)
+
+    # drain finger to drain, source fingers to mid
+    via(*at(53.53, MID_BUS), 1, 4)
+    wire("m4", [at(53.53, MID_BUS), at(53.53, 24.5)], 0.4)
+    via(*at(54.91, 10.3), 1, 4)
+    wire("m4", [at(54.91, 10.3), at(54.91, MID_BUS)], 0.4)
+    via(*at(54.91, MID_BUS), 4, 5)
+
+    via(*at(53.53, 11.40), 1, 2)
+    wire("m2", [at(53.53, 11.4), at(51.0, 11.4), (PITCH + 51.0, HEIGHT - 0.2)], 0.3)
+    label("ncasc", "m2", PITCH + 51.0, HEIGHT - 0.4)
+
+    # dummies and the ties beside them
+    dummy(10, 1, *at(49.7, 12.0))
+    dummy(10, 1, *at(55.7, 12.0))
+    tap_line(*at(48.0, 0.8), *at(48.6, 23.0))
+    tap_line(*at(58.4, 0.8), *at(59.0, 23.0))
+    box("m1", 48.3, 11.21, 49.8, 11.59)
+    box("m1", 57.3, 11.21, 58.7, 11.59)
+
+
+def resistors():
+    # resistor row under the top capacitors, a straight dummy at each end
+    # the gain resistor is one bent device, because ngspice reports the joins of a chain of
+    # straight segments as singular at every operating point. its stripe length puts the kit
+    # model's length (stripes and bends) at 780 um, which Magic reads 0.8% longer.
+    stripes, stripe, space = 15, 51.3, 0.18
+    pitch, start, bottom = 0.5 + space, 44.0, TOP_ROW + 3.0
+    # the straight devices stand 1 um clear of the bent one, which keeps the salicide blocks apart (Sal.b)
+    beside = 1.5
+    low = bottom - 0.28
+    gain = start + beside
+    degeneration = gain + (stripes - 1) * pitch + beside
+    for x in (start, degeneration + beside):
+        place("rhigh", {"w": "0.5u", "l": "52u", "b": "0"}, x, bottom)
+        via(x + 0.25, low, 1, 5)
+        via(x + 0.25, bottom + 52.28, 1, 5)
+
+    # gain resistor from drain to avss
+    place("rhigh", {"w": "0.5u", "l": f"{stripe}u", "b": str(stripes - 1), "ps": f"{space}u"}, gain, bottom)
+    via(gain + 0.25, low, 1, 3)
+    wire("m3", [(gain + 0.25, low), (gain + 0.25, BAND + 24.5)], 0.4)
+    via(gain + 0.25, BAND + 24.5, 3, 4)
+    # the far contact of a bent device is pushed out beyond its last stripe
+    via(gain + (stripes - 1) * pitch + 0.25, bottom + stripe + 1.61, 1, 5)
+
+    # degeneration from tail to avss
+    place("rhigh", {"w": "0.5u", "l": "18u", "b": "0"}, degeneration, bottom)
+    x = degeneration + 0.25
+    via(x, low, 1, 3)
+    wire("m3", [(x, low), (x, BAND + TAIL_BUS)], 0.4)
+    via(x, BAND + TAIL_BUS, 3, 5)
+    via(x, bottom + 18.28, 1, 5)
 
 
 capacitors()
 for index in range(4):
     channel(index)
 band()
+input_cascode()
+resistors()
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

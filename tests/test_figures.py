@@ -15,6 +15,7 @@ def make(tmp_path, monkeypatch):
     shutil.copytree(CASES, tmp_path / "case")
     case = tmp_path / "case"
     monkeypatch.setattr(sys, "argv", ["figures", "--run", str(case / "run"), "--limits", str(case / "limits.toml"),
+                                      "--config", str(case / "config.toml"),
                                       "--out", str(case / "figures.rst"), "--readme", str(case / "README.md")])
     return case
 
@@ -26,6 +27,9 @@ def test_known_answer(tmp_path, monkeypatch):
     assert "| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.9 | 29.35 | not measured |" in readme
     assert "| avdd current, active (uA) | at most 40 at tt | 21.46 |  |  |  |" in readme
     assert "| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.005982 |  |  |  |" in readme
+    assert ("| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 1.995 "
+            "| not measured | 2.14 | not measured |") in readme
+    assert readme.index("(dB, stretch)") < readme.index("(%, project)")
     assert "old table" not in readme and readme.endswith("after\n")
     page = (case / "figures.rst").read_text()
     assert "     - 0.3622" in page and "     - 41.54" in page
@@ -52,3 +56,11 @@ def test_missing_flow_figure_fails(tmp_path, monkeypatch, capsys):
 def test_readme_without_markers_fails():
     with pytest.raises(figures.FigureError):
         figures.readme("no markers here\n", "| table |")
+
+
+def test_project_row_without_label_fails(tmp_path, monkeypatch, capsys):
+    case = make(tmp_path, monkeypatch)
+    config = case / "config.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "unlabelled"\nfigure = "x.y"\nmax = 1\n')
+    assert figures.main() == 1
+    assert "unlabelled has no label" in capsys.readouterr().err

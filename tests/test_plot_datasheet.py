@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import plot_datasheet  # noqa: E402
+import plot_function  # noqa: E402
 from plot_datasheet import RunError  # noqa: E402
 from indmux.traces import TraceError  # noqa: E402
 
@@ -37,6 +38,29 @@ def test_a_garbled_or_missing_table_fails(name):
 def test_a_temperature_not_asked_for_fails():
     with pytest.raises(RunError, match="not asked for"):
         plot_datasheet.read_gain(CASES / "gain_tt" / "spec" / "values.csv", temperatures=(-40, 0, 27, 85))
+
+
+def test_gain_band_is_the_specification_row():
+    assert plot_datasheet.gain_band(LIMITS) == (24, 40)
+
+
+@pytest.mark.parametrize("name", ["none.toml", "reversed.toml", "no_max.toml"])
+def test_a_missing_or_garbled_gain_row_fails(name):
+    with pytest.raises(RunError):
+        plot_datasheet.gain_band(CASES / "gain_rows" / name)
+
+
+def test_the_gain_plot_shades_the_band(tmp_path):
+    plot_datasheet.plot_gain([CASES / "gain_tt"], tmp_path / "gain.png", LIMITS)
+    import matplotlib.pyplot as plt
+
+    axis = plt.gcf().axes[0]
+    band = [patch for patch in axis.patches if patch.get_label().startswith("specification")]
+    assert len(band) == 1
+    corners = band[0].get_path().transformed(band[0].get_patch_transform()).vertices
+    low, high = corners[:, 1].min(), corners[:, 1].max()
+    assert (low, high) == pytest.approx((24, 40))
+    plt.close("all")
 
 
 def test_corner_label_gives_process_and_supply():
@@ -91,6 +115,26 @@ def test_wake_times_start_at_the_release_of_pd():
     assert after[-1] == pytest.approx(9.999e-6, rel=1e-6)
     assert out[-1] == pytest.approx(1.297)
     assert node[-1] == pytest.approx(0.64)
+
+
+# function
+
+def test_function_puts_out_and_busy_on_their_own_axes(tmp_path):
+    figure = plot_function.plot_function(CASES / "function_tt", tmp_path / "function.png")
+    top, bottom = figure.axes
+    assert top.get_ylabel() == "OUT (V)"
+    assert bottom.get_ylabel() == "busy (V)"
+    assert list(top.lines[0].get_ydata()) == pytest.approx([3.3, 1.3, 1.3, 1.3, 1.9, 2.5, 3.2])
+    assert max(bottom.lines[0].get_ydata()) == pytest.approx(1.2)
+    assert bottom.lines[0].get_xdata()[-1] == pytest.approx(700)
+    assert "--out " + str(CASES / "function_tt") in top.get_title()
+    assert (tmp_path / "function.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("run", ["function_garbled", "no_such_run"])
+def test_function_fails_on_a_missing_or_garbled_trace(tmp_path, run):
+    with pytest.raises(TraceError):
+        plot_function.plot_function(CASES / run, tmp_path / "function.png")
 
 
 # whole plots from the cases

@@ -55,3 +55,21 @@ def test_a_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "out_scan.txt").write_text("0 1 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert scan.main() == 1
+
+
+def test_main_prints_each_applied_current_beside_its_recovered_one(tmp_path, monkeypatch, capsys):
+    currents = list(scan.CURRENTS)
+    currents[1] *= 1.02
+    time, out, busy = trace(currents, span=250e-6)
+    np.savetxt(tmp_path / "out_scan.txt", np.column_stack([time, out, time, busy]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert scan.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("channel 0 is the calibration")
+    assert lines[1] == "channel 0: applied 10 nA, recovered 10 nA"
+    assert lines[2] == "channel 1: applied 5 nA, recovered 5.1 nA"
+    assert lines[3] == "channel 2: applied 2.5 nA, recovered 2.5 nA"
+    assert lines[4] == "channel 3: applied 7.5 nA, recovered 7.5 nA"
+    for name in ("slope_0_v_per_ms", "recovered_1_na", "error_3_pct", "error_pct"):
+        assert any(line.startswith(f"{name} = ") for line in lines)
+    assert "recovered_1_na = 5.1" in lines

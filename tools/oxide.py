@@ -4,6 +4,7 @@
 import argparse
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,25 +12,49 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from indmux import oxide  # noqa: E402
 
+LIMITS = ROOT / "signoff" / "indmux.limits.toml"
+
+# name, corner, and the settings of signoff sim --at
+# in power-down the clamp is off and an overloaded cathode rests on its junction, whose forward
+# voltage is highest cold, so the overload run is placed at slow_cold with avdd at 3.6 V
 RUNS = [
-    ("fast_hot", [], 3.6),
-    ("slow_cold", ["--at", "vdd=3.6"], 3.6),
+    ("fast_hot", "fast_hot", {}),
+    ("slow_cold", "slow_cold", {"vdd": 3.6}),
+    ("overload", "slow_cold", {"vdd": 3.6, "overload": 1}),
 ]
 NETLISTS = ["benches/indmux_cosim.spice", "cells/indmux_afe.spice", "cells/indmux_core.spice",
             "cells/indmux_channel.spice", "cells/indmux_bias.spice", "cells/indmux_follower.spice",
             "cells/indmux_ls.spice"]
 
 
-def simulate(run):
-    corner, extra, _ = run
-    out = ROOT / "build" / "oxide" / corner
+def corner_supply(corner, limits=LIMITS):
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    for entry in corners:
+        if entry.get("name") == corner:
+            return float(entry["vdd"])
+    raise oxide.OxideError(f"{limits}: no corner {corner}")
+
+
+def sim_command(name, corner, settings):
+    """signoff sim for one run, run from the project's root, so its folder is named relative to it."""
     command = ["signoff", "sim", "signoff/indmux.toml", "oxide", "--schematic", "--corner", corner,
-               "--out", str(out), *extra]
+               "--out", f"build/oxide/{name}"]
+    for key, value in settings.items():
+        command += ["--at", f"{key}={value:g}"]
+    return command
+
+
+def simulate(run):
+    name, corner, settings = run
+    out = ROOT / "build" / "oxide" / name
+    command = sim_command(name, corner, settings)
+    out.parent.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{corner}.log").write_text(done.stdout + done.stderr)
+    (out.parent / f"{name}.log").write_text(done.stdout + done.stderr)
     raws = sorted(out.glob("**/oxide.raw"))
     if done.returncode != 0 or len(raws) != 1:
-        raise oxide.OxideError(f"bench oxide at {corner} gave no waveform:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        raise oxide.OxideError(f"bench oxide run {name} gave no waveform:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return " ".join(command[1:]), raws[0]
 
 
@@ -41,7 +66,7 @@ def devices():
 
 
 def table(rows):
-    head = ("device", "type", "W (um)", "L (um)", "corner", "Vgs (V)", "Vgd (V)", "Vds (V)", "peak (V)", "rules")
+    head = ("device", "type", "W (um)", "L (um)", "run", "Vgs (V)", "Vgd (V)", "Vds (V)", "peak (V)", "rules")
     body = [head] + rows
     widths = [max(len(str(row[column])) for row in body) for column in range(len(head))]
     rule = " ".join("=" * width for width in widths)
@@ -53,32 +78,53 @@ def table(rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc/oxide.rst")
+    parser.add_argument("--only", nargs="+", choices=[run[0] for run in RUNS], help="these runs alone")
+    parser.add_argument("--corner", help="the chosen runs at this corner and its own supply")
     args = parser.parse_args()
 
-    found = devices()
-    with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(simulate, RUNS))
+    runs = [run for run in RUNS if not args.only or run[0] in args.only]
+    if args.corner:
+        runs = [(name, args.corner, {key: value for key, value in settings.items() if key != "vdd"})
+                for name, _, settings in runs]
 
-    rows, broken, commands = [], 0, []
-    for (corner, _, avdd), (command, raw) in zip(RUNS, results):
+    found = devices()
+    try:
+        with ThreadPoolExecutor(2) as pool:
+            results = list(pool.map(simulate, runs))
+    except oxide.OxideError as error:
+        sys.exit(f"oxide: {error}")
+
+    rows, broken, commands, highest = [], 0, [], []
+    for (run, corner, settings), (command, raw) in zip(runs, results):
         commands.append(command)
+        avdd = settings.get("vdd", corner_supply(corner))
         names, values = oxide.read_raw(raw)
-        for row in oxide.stress(found, names, values):
+        stresses = oxide.stress(found, names, values)
+        top = max(stresses, key=lambda row: max(row[4:7]))
+        highest.append(f"- {run}: {max(top[4:7]):.3f} V on {top[0]}")
+        for row in stresses:
             name, kind, width, length, gs, gd, ds, peak = row
             if max(gs, gd, ds) <= oxide.RATED_V:
                 continue
             reasons = oxide.judge(row, avdd)
             broken += bool(reasons)
-            rows.append((name, kind, f"{width:g}", f"{length:g}", corner, f"{gs:.3f}", f"{gd:.3f}", f"{ds:.3f}",
+            rows.append((name, kind, f"{width:g}", f"{length:g}", run, f"{gs:.3f}", f"{gd:.3f}", f"{ds:.3f}",
                          f"{peak:.3f}", "; ".join(reasons) or "met"))
 
+    text = page(len(found), commands, rows, broken, highest)
+    (ROOT / args.out).write_text(text)
+    print(text)
+    return int(bool(broken))
+
+
+def page(count, commands, rows, broken, highest):
     text = [
         "Oxide stress",
         "============",
         "",
         "Generated by ``make oxide`` (tools/oxide.py), do not edit. It lists every hv MOS of the",
         f"schematic whose gate-source, gate-drain or drain-source voltage exceeds {oxide.RATED_V} V at any time",
-        f"of bench oxide, among the {len(found)} hv MOS of the analog front end. The runs were:",
+        f"of bench oxide, among the {count} hv MOS of the analog front end. The runs were:",
         "",
         *[f"- ``signoff {command}``" for command in commands],
         "",
@@ -88,18 +134,19 @@ def main():
         "",
         "The bench passes through OFF, WAKE, INTEGRATE with OUT at the rail, RESET after start, a change",
         "to channel 1 and OFF again, with every input lit and the deselected channels at their clamps.",
+        "In the overload run (overload=1), channel 3 is never selected and carries 1 uA throughout.",
         f"A device meets the rules when its L is at least {oxide.LEAST_L_UM['nmos']} um (NMOS) or"
         f" {oxide.LEAST_L_UM['pmos']} um (PMOS) and neither its gate-source nor its gate-drain voltage exceeds avdd",
         f"by more than {oxide.ROUNDING_V * 1e3:g} mV, the resolution of a run at reltol 1e-3.",
         "",
         *table(rows),
         "",
-        f"{len(rows) - broken} rows meet the rules, {broken} do not.",
+        f"{len(rows) - broken} rows meet the rules, {broken} do not. The highest held voltage of each run is:",
+        "",
+        *highest,
         "",
     ]
-    (ROOT / args.out).write_text("\n".join(text))
-    print("\n".join(text))
-    return int(bool(broken))
+    return "\n".join(text)
 
 
 if __name__ == "__main__":

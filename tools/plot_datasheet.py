@@ -90,6 +90,21 @@ def read_gain(path, temperatures=TEMPERATURES):
     return corners.pop(), {temperature: gains[float(temperature)] for temperature in temperatures}
 
 
+def gain_band(limits=LIMITS):
+    """(min, max) in dB of the specification's gain row."""
+    with open(limits, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "gain"]
+    if len(rows) != 1:
+        raise RunError(f"{limits}: expected one gain row, found {len(rows)}")
+    try:
+        low, high = float(rows[0]["min"]), float(rows[0]["max"])
+    except (KeyError, TypeError, ValueError):
+        raise RunError(f"{limits}: the gain row needs a numeric min and max") from None
+    if not low < high:
+        raise RunError(f"{limits}: gain min {low:g} dB is not below its max {high:g} dB")
+    return low, high
+
+
 def corner_label(corner, limits=LIMITS):
     """Process and supply of a corner, as "ss, 3.0 V"."""
     with open(limits, "rb") as handle:
@@ -168,7 +183,10 @@ def plot_recovery(run, out):
 
 
 def plot_gain(runs, out, limits=LIMITS):
+    low, high = gain_band(limits)
     plot, axis = figure()
+    axis.axhspan(low, high, color="0.92", label=f"specification, {low:g} to {high:g} dB")
+    axis.set_ylim(low - 2, high + 2)
     for run in runs:
         corner, gains = read_gain(Path(run) / "spec" / "values.csv")
         axis.plot(list(gains), list(gains.values()), "o-", label=f"{corner_label(corner, limits)} ({corner})")

@@ -6,28 +6,41 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from indmux.traces import read  # noqa: E402
+from indmux.traces import TraceError, read  # noqa: E402
+
+RUN = "build/plots/function"
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default="build/plots/function/spec/function/tt")
-    parser.add_argument("--out", default="doc/plots/function_tt.png")
-    args = parser.parse_args()
+def plot_function(run, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time, (out, busy) = read(Path(args.run) / "out_function.txt", 2)
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot(time * 1e6, out, label="out")
-    axis.plot(time * 1e6, busy, label="busy")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("make plots: signoff sim signoff/indmux.toml function --corner tt\n1 nA on channel 0, core extracted from its layout", fontsize=8)
-    axis.legend()
+    time, (volts, busy) = read(Path(run) / "spec" / "function" / "tt" / "out_function.txt", 2)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=(3, 1))
+    top.plot(time * 1e6, volts, color="tab:blue")
+    top.set_ylabel("OUT (V)")
+    bottom.plot(time * 1e6, busy, color="tab:orange")
+    bottom.set_ylabel("busy (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.4, alpha=0.5)
+    top.set_title(f"make plots: signoff sim signoff/indmux.toml function --corner tt --out {run}\n"
+                  "1 nA on channel 0, core extracted from its layout", fontsize=8)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=80)
+    figure.savefig(out, dpi=80)
+    return figure
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default=RUN)
+    parser.add_argument("--out", default="doc/plots/function_tt.png")
+    args = parser.parse_args()
+    try:
+        plot_function(args.run, args.out)
+    except TraceError as error:
+        sys.exit(f"plot_function: {error}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,73 @@
+"""Shift of OUT by an avdd step in the middle of the 1 nA window, against the same run without the step."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .recovery import WINDOW, release_and_level
+from .traces import TraceError, falling_crossing, read, rising_crossing, window_slope
+
+SWING = WINDOW[1] - WINDOW[0]
+FLAT_V = 1e-3
+LEAST_STEP_V = 0.05
+
+
+def step_time(time, supply):
+    """(time, size) of the avdd step, from its crossing of the level halfway between start and end."""
+    size = float(supply[-1] - supply[0])
+    if abs(size) < LEAST_STEP_V:
+        raise TraceError(f"avdd moves {size * 1e3:.3g} mV over the run, so it holds no step")
+    middle = 0.5 * (supply[0] + supply[-1])
+    crossing = rising_crossing if size > 0 else falling_crossing
+    return crossing(time, supply, middle), size
+
+
+def shift(flat, stepped):
+    """(settled shift, jump, step time, step size) in V and s. Each shift is OUT of the stepped run less OUT of
+    the flat one. The settled shift is read at the end of the flat run's window, and the jump is the largest
+    difference after the step."""
+    time, (out, reset, supply) = flat
+    if float(np.ptp(supply)) > FLAT_V:
+        raise TraceError(f"avdd moves {np.ptp(supply) * 1e3:.3g} mV in the run without the step")
+    release, level = release_and_level(time, out, reset)
+    _, start, stop = window_slope(time, out, level + WINDOW[0], level + WINDOW[1], release)
+
+    step_time_s, size = step_time(stepped[0], stepped[1][2])
+    quarter = 0.25 * (stop - start)
+    if not start + quarter <= step_time_s <= stop - quarter:
+        raise TraceError(f"avdd steps at {step_time_s * 1e6:.4g} us, outside the middle of the window "
+                         f"({start * 1e6:.4g} us to {stop * 1e6:.4g} us)")
+    if stepped[0][-1] < stop:
+        raise TraceError("the stepped run ends before the window does")
+
+    grid = np.linspace(step_time_s, stop, 2001)
+    difference = np.interp(grid, stepped[0], stepped[1][0]) - np.interp(grid, time, out)
+    jump = float(difference[np.argmax(np.abs(difference))])
+    return float(difference[-1]), jump, step_time_s, size
+
+
+def measure(folder):
+    folder = Path(folder)
+    flat = read(folder / "out_flat.txt", 3)
+    stepped = read(folder / "out_step.txt", 3)
+    return shift(flat, stepped)
+
+
+def main():
+    try:
+        settled, jump, step_time_s, size = measure(os.environ.get("SIGNOFF_DIR", "."))
+    except TraceError as error:
+        print(f"psrr: {error}", file=sys.stderr)
+        return 1
+    print(f"step_mv = {size * 1e3:.4g}")
+    print(f"step_us = {step_time_s * 1e6:.5g}")
+    print(f"jump_mv = {jump * 1e3:.4g}")
+    print(f"shift_mv = {settled * 1e3:.4g}")
+    print(f"shift_pct = {100 * abs(settled) / SWING:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

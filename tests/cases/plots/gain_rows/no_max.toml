@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain"
+figure = "gain.gain_db"
+min = 24

@@ -1,0 +1,4 @@
+[[spec]]
+name = "recovery"
+figure = "recovery.error_pct"
+max = 10

@@ -107,17 +107,37 @@ four planted faults are patches under tests/faults/.
 ## Use
 
 Both commands do every set-up step on a fresh machine with the design tools (ngspice,
-Yosys, Icarus Verilog, KLayout, Magic, netgen and `signoff`), installing Debian's packages
-and a Python for the measurement code under build/.
+Yosys, Icarus Verilog, KLayout, Magic, netgen, OpenVAF and `signoff`), installing Debian's
+packages and a Python for the measurement code under build/. PDK_ROOT must name the root of
+the PDKs, the folder that holds ihp-sg13g2 (on the design machine `echo $PDK_ROOT` gives
+/opt/pdk). Every kit file is reached through it.
 
 ```
 apt-get update && apt-get install -y make && make main
 apt-get update && apt-get install -y make && make test
 ```
 
+The last run used the versions below, each as its own version command reports it on the
+design machine.
+
+| tool | version | command |
+|---|---|---|
+| ngspice | 45 | `ngspice --version` |
+| Yosys | 0.69+post | `yosys -V` |
+| Icarus Verilog | 13.0 (stable) | `iverilog -V` |
+| KLayout | 0.30.8 | `klayout -v` |
+| Magic | 8.3.629 | `magic --version` |
+| netgen | 1.5.321 | `netgen -batch quit` |
+| OpenVAF | OpenVAF-reloaded, version reported as unknown | `openvaf --version` |
+| signoff | 1.6c | `signoff --version` |
+| Python | 3.13.5 (/usr/bin/python3, the base of build/venv) | `build/venv/bin/python3 --version` |
+
 `make main` synthesises the sequencer, draws the core and runs the whole circuit at tt with
-the four channels read in turn (bench scan). It prints the recovered photocurrent of each
-channel (recovered_N_na), with channel 0 as the calibration. `make test` builds everything
+the four channels read in turn (bench scan), with the clock running throughout. It prints
+the applied and the recovered photocurrent of each channel (for example `channel 1: applied
+5 nA, recovered 5.012 nA`) and says that channel 0 is the calibration, whose slope sets volts
+per charge, so it recovers its applied 10 nA exactly. The figures (slope_N_v_per_ms,
+recovered_N_na, error_N_pct and error_pct) come before those lines. `make test` builds everything
 that plain `make` builds and runs the Python tests and the sequencer's testbench on the RTL
 and on the gate netlist. Other targets:
 
