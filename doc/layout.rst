@@ -1,7 +1,8 @@
 Core layout
 ===========
 
-The core (indmux_core: the four channels, the cascode load and the gain resistor) is drawn
+The core (indmux_core: the four channels, the input cascode, the cascode load, the
+degeneration resistor and the gain resistor) is drawn
 by layout/indmux_core.py, a klayout.db script that places the kit's PCells one at a time
 and draws its own wires. ``make layout`` writes build/gds/indmux_core.gds, which is never
 committed. The core measures 250.8 x 152.6 um (37,783 um2). Every other block is simulated
@@ -18,9 +19,15 @@ The eight 5 pF cap_cmim units form two rows of four, with a pitch of 62.7 um. Th
 between the rows holds one unit of devices for each channel: input device, select device,
 T-switch, shutter and cathode clamp, each channel in the same orientation. Channel i owns
 the top unit of column i and the bottom unit of column 3 - i, so the two units of a
-channel lie on a diagonal and the array is common-centroid. The cascode load sits at the
-right of the band, and the gain resistor is five 0.5 x 52 um rhigh segments in series
-under the top row.
+channel lie on a diagonal and the array is common-centroid. Each input drain steps up to a
+Metal5 bus (mid), and the select devices' four fingers join below them on a Metal5 bus
+(tail). Both buses cross the node spines from above, clear of the shields' gaps. The input
+cascode sits in the band just left of the middle, drawn like an input device with dummies,
+and the cascode load at the right. Under the top row of column 0 a row of rhigh devices of
+one width (0.5 um) holds the gain resistor as one PCell with 15 stripes of 51.3 um, the
+0.5 x 18 um degeneration resistor beside it, and a 52 um dummy at each end. Drawing the gain
+resistor as one device rather than straight segments in series leaves no joint between
+resistor instances (doc/failures.rst).
 
 Isolation and matching
 ----------------------
@@ -48,7 +55,7 @@ Checks
 layout to the schematic (LVS), and meets the gain row at every corner on the extracted core.
 The project's own rule script (``make rules``, run in CI) measures LU.b and the wide-metal
 spacing rules on the built GDS. It finds no violation, and the farthest N+ point outside an
-n-well lies 6.4 um from a substrate tie.
+n-well lies 6.55 um from a substrate tie.
 
 Node coupling
 -------------
@@ -65,13 +72,14 @@ the plan is 4 fF for each pair.
    * - node0 to node1, node0 to node2, node1 to node3, node2 to node3
      - 0.104
    * - node0 to node3, node1 to node2
-     - 0.126
-   * - node0 to drain
-     - 0.775
-   * - node1, node2, node3 to drain
-     - 0.767, 0.767, 0.766
+     - 0.125
+   * - node0, node1, node2, node3 to drain
+     - 0.168, 0.160, 0.160, 0.159
    * - any input pin to another channel's node
      - none extracted
+
+The input drains now sit on mid rather than on drain, so most of what a node couples to the
+stage's output goes to mid (0.70 fF at most), where the cascode holds the voltage still.
 
 With the extracted core in place of the 4 fF estimates of the schematic, the crosstalk row
 of ``signoff run signoff/indmux.toml`` fell from 0.31% to under 0.01% of the swing (README).

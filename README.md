@@ -3,13 +3,16 @@
 indmux is a hard macro for an ambient-light sensor on IHP SG13G2. It reads four on-chip
 photodiodes through one integrating channel, with sg13_hv MOS on a 3.0 to 3.6 V analog
 supply from -40 to 125 C. Each photodiode discharges its own 10 pF integration node (two
-5 pF cap_cmim units) at the gate of its own input device. The four input devices share one
-drain and one cascode PMOS load, and each has its row-select transistor in its source, so
-the multiplexer sits inside the common-source gain stage. Reset ties the selected gate to
-the shared drain, which auto-zeroes the stage at every corner, and integration then moves
-OUT upward. A PMOS source follower in its own well drives OUT into 10 pF. A self-biased beta
-multiplier with a start-up sets every current and holds each lit cathode just above ground
-through a clamp device, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
+5 pF cap_cmim units) at the gate of its own input device. Each input device has its
+row-select transistor in its source, so the multiplexer sits inside the common-source gain
+stage. The select devices meet at one degeneration resistor, and the input drains meet at one
+NMOS cascode under the cascode PMOS load and the gain resistor. Both resistors are rhigh, as
+is the bias resistor that sets gm, so the conversion gain is a ratio of like resistors and
+holds its 27 C value within about 2% from -40 to 125 C. Reset ties the selected gate to the
+shared drain, which auto-zeroes the stage at every corner, and integration then moves OUT
+upward. A PMOS source follower in its own well drives OUT into 10 pF. A self-biased beta
+multiplier with cascodes and a start-up sets every current independently of avdd and holds
+each lit cathode above ground through a clamp device, up to 1 uA, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
 holds reset and releases the shutter through 13 cross-coupled level shifters.
 
 ```
@@ -18,13 +21,18 @@ holds reset and releases the shutter through 13 cross-coupled level shifters.
     +--------+------------------+ node: 2 x 5 pF cap_cmim + input gate
              |  reset T-switch  |
  avdd ---[cascode PMOS load]----+---- drain ---[PMOS follower, own well]--- out (10 pF)
-          [rhigh shunt to avss] |
+          [rhigh gain resistor] |
+                           [NMOS cascode] (ncasc)
+                                |  mid
                            [input NMOS] x4, drains joined
                                 |
-                           [row-select NMOS] x4
+                           [row-select NMOS] x4, sources joined
+                                |  tail
+                           [rhigh degeneration]
                                 |
                                avss
- bias: beta multiplier, start-up, power-down  -> pbias, pcasc, pfollow, vclamp
+ bias: cascoded beta multiplier (rhigh), start-up, power-down
+       -> pbias, pcasc, ncasc, pfollow, vclamp
  sequencer (sg13g2_stdcell, dvdd) -> 13 level shifters -> rst, sh, row, pd
 ```
 
@@ -51,40 +59,51 @@ limits are the specification's.
 <!-- figures begin -->
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
-| gain, node to OUT (dB) | 24 to 40 | 32.38 | 33.9 | 29.35 | 30.18 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.005 | 0.0441 | 0.004979 | 0.03108 |
-| recovery error at 100 pA (%) | at most 10 | 1.217e-05 | 0.002912 |  | 0.1151 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.00793 | 0.007362 | 0.008162 | 0.008752 |
-| wake-up to 1% with reset held (us) | at most 20 | 9.041 | 9.246 | 8.905 | 8.923 |
-| avdd current, active (uA) | at most 40 at tt | 21.46 |  |  |  |
-| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.0171 |  |
-| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.14 | 1.26 | 0.92 | 0.92 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.3358 |  |  |  |
-| reset loop phase margin (deg) | at least 60 | 91.07 | 90.9 | 91.56 | 91.4 |
-| bias start-up to 90% (us) | at most 10 | 1.819 | 2.375 | 1.506 | 1.401 |
-| start-up current once up (nA) | at most 10 | 0.0001794 | 9.316e-06 | 0.06395 | 0.01354 |
-| model gain against the transistors (dB) | at most 1 | 0.0084 | 0.0093 | 0.0096 | 0.0084 |
+| gain, node to OUT (dB) | 24 to 40 | 28.71 | 28.78 | 28.42 | 28.53 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.1205 | 0.9754 | 0.1138 | 0.2219 |
+| recovery error at 100 pA (%) | at most 10 | 0.001644 | 0.0002148 |  | 0.008763 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006377 | 0.005796 | 0.006364 | 0.007239 |
+| wake-up to 1% with reset held (us) | at most 20 | 11.12 | 13.53 | 9.969 | 10.12 |
+| avdd current, active (uA) | at most 40 at tt | 14.98 |  |  |  |
+| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.01314 |  |
+| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.44 | 1.28 | 1.7 | 1.55 |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.17 |  |  |  |
+| reset loop phase margin (deg) | at least 60 | 92.34 | 92.32 | 92.37 | 92.36 |
+| bias start-up to 90% (us) | at most 10 | 2.138 | 3.291 | 1.589 | 1.517 |
+| start-up current once up (nA) | at most 10 | 0.0001794 | 9.332e-06 | 0.06395 | 0.01354 |
+| model gain against the transistors (dB) | at most 1 | 0.0002 | 0.0002 | 0.0008 | 0.0005 |
 | sequencer bench failures | at most 0 | 0 |  |  |  |
 | sequencer unknown outputs after reset | at most 0 | 0 |  |  |  |
 | sequencer flow, routing and DRC violations | at most 0 | 0 |  |  |  |
 | sequencer flow, worst setup slack (ns) | at least 0 | 99.54 |  |  |  |
 | sequencer flow, worst hold slack (ns) | at least 0 | 0.1212 |  |  |  |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.005982 |  |  |  |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.00247 |  |  |  |
+| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 1.946 | 1.861 | 2.089 | 2.089 |
+| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.09357 | 0.05849 | 0.1543 | 0.133 |
+| lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.03977 | 0.008121 | 0.108 | 0.08495 |
+| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007572 | 0.005596 | 0.01047 | 0.009538 |
+| model volts per charge against the transistors (%, project) | at most 2 | 0.0259 | 0.369 | 0.668 | 0.435 |
 <!-- figures end -->
 
-The model's parameters at each corner and the sequencer's routed area are in the datasheet,
-from the same run.
+Rows marked project are the project's own, beyond the specification: volts per charge
+over temperature (bench drift), the shift of OUT after an avdd step (bench psrr), a
+deselected input lit at 1 uA (bench overload) and the model's volts per charge (bench
+model). The model's parameters at each corner and the sequencer's routed area are in the
+datasheet, from the same run.
 
 `signoff run signoff/indmux_core.toml` checks the drawn core alone: no DRC error, an LVS
 match, and the gain row on the extracted core at every corner (the same figures as above),
-and it plants two faults in the core's layout script, both caught. signoff/indmux.toml
-plants two more: the load's current source drawn at half its width in the core's layout,
-which moves the model's gain, auto-zeroed level and limit and is caught by bench function
-at every corner, and a RESET count one clock short in the RTL, caught by bench logic.
+and it plants two faults in the core's layout script, both caught: a capacitor unit wired to
+another channel's node (LVS) and a metal strap that bypasses the degeneration resistor
+(gain row). signoff/indmux.toml plants two more: the degeneration resistor drawn as rppd in
+the core's layout, which moves the model's gain and breaks the temperature tracking and is
+caught by bench drift at every corner, and a RESET count one clock short in the RTL, caught
+by bench logic.
 
-signoff/pending holds one row of the project's own, the gate oxide of some bias devices for
-under 0.5 us after the release of pd, with its best figure and four attempts. CI prints that
-list.
+signoff/pending holds two rows of the project's own: the gate oxide of some bias devices for
+under 0.5 us after the release of pd, with its best figure and four attempts, and the kit's
+DRC deck, which misses a Metal1 spacing and part of LU.b, so that tools/rules.py stands in
+for those rules. CI prints that list.
 
 ## Sign-off
 
@@ -92,8 +111,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff help`). It runs the benches at the locked corners and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row of
 the specification listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI both
-configurations end in SIGNOFF PASS. The one item left in signoff/pending, oxide_run, is a
-check of the project's own that signoff does not run, and CI prints it.
+configurations end in SIGNOFF PASS. The two items in signoff/pending, oxide_run and
+drc_deck, are checks of the project's own that signoff does not run, and CI prints them.
 
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
@@ -153,13 +172,13 @@ and on the gate netlist. Other targets:
 | `make figures` | the tables of doc/figures.rst and of this README from the last `make signoff` |
 | `make chart` | the gm*ro chart |
 | `make crossings` | every block's shortest bench at the crossings that no locked corner holds (doc/crossings.rst) |
-| `make oxide` | every hv device above 3.3 V over a whole-circuit run (doc/oxide.rst) |
+| `make oxide` | every hv device above 3.3 V over whole-circuit runs, one with 1 uA on a deselected input (doc/oxide.rst) |
 | `make macro` | the macro with the sequencer as kit transistors, at tt |
 
 CI (.ci/run) installs what it uses, runs `make test` and `make rules`, then `signoff run` on
 each configuration in signoff/, and prints signoff/pending. On a clean clone with an empty
-HOME it took 313 s of wall time on 8 cores, most of it in the sign-off of indmux (161 s
-for the rows, 123 s for its two planted faults).
+HOME it took 590 s of wall time on 8 cores, most of it in the sign-off of indmux (477 s
+for the rows, with bench scan at tt the longest, and 61 s for its two planted faults).
 
 ## Simulation notes
 
