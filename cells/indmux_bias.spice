@@ -2,7 +2,7 @@
 
 * beta multiplier
 * K = 8 with an rhigh resistor in the source of the wide side, near weak inversion, so the
-* current is close to n Vt ln(8) / R (1.25 uA at tt) and every copy's gm follows 1/R of the
+* current is close to n Vt ln(8) / R (0.96 uA at tt) and every copy's gm follows 1/R of the
 * core's rhigh gain resistor.
 xmn1 nbias nbias avss avss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
 xmn2a nside nbias nres avss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u
@@ -37,7 +37,7 @@ xmp4 pcasc pcasc avdd avdd sg13_hv_pmos w=2u l=12u as=0.68p ad=0.68p ps=4.68u pd
 
 * input cascode bias
 * a diode at the core cascode's density on six bias resistors: the input device's drain then
-* sits about 0.17 V (at tt, proportional to absolute temperature) above its degenerated source
+* sits about 0.15 V (at tt, proportional to absolute temperature) above its degenerated source
 * its pmos is cascoded too, because the input device's current follows its drain level
 xmp6 ncascp pbias avdd avdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp6c ncasc pcasb ncascp avdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

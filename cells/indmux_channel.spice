@@ -20,7 +20,7 @@ XC1 node avss cap_cmim w=57.7u l=57.7u ; 5 pF, under the 5625 um2 limit of one m
 XC2 node avss cap_cmim w=57.7u l=57.7u
 
 * input device with row select in its source
-XMin mid node source avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; weak inversion near 0.2 ua/um, l 1u keeps cgd small
+XMin mid node source avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; moderate inversion near 0.17 ua/um, l 1u keeps cgd small
 XMrow source row tail avss sg13_hv_nmos w=24u l=0.6u ng=4 as=4.08p ad=5.28p ps=28.08u pd=36.72u ; in series with the degeneration, so its avdd-driven gate must move the gain little
 
 * reset to the shared drain
@@ -32,7 +32,7 @@ XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * cathode clamp
 * a lit deselected cathode is held just above ground from avdd rather than by its own junction,
 * so no oxide sees more than avdd and no clamp current enters the substrate. at twice the
-* vclamp diode's w/l it carries 1 ua with the cathode still above ground, and the body effect
-* of a cathode at the auto-zeroed level leaves it femtoamperes.
+* vclamp diode's w/l it carries 1 ua with the cathode still above ground, and with the cathode
+* at the auto-zeroed level it draws under 1 fa even at fast_hot.
 XMclamp avdd vclamp in avss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends indmux_channel

@@ -10,7 +10,7 @@ Xch2 in2 node2 mid tail drain rst2 sh2 row2 vclamp avdd avss indmux_channel
 Xch3 in3 node3 mid tail drain rst3 sh3 row3 vclamp avdd avss indmux_channel
 
 * cascode load
-XMsrc cascode pbias avdd avdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 bias units, 5 ua
+XMsrc cascode pbias avdd avdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 bias units, 3.8 ua at tt
 XMcas drain pcasc cascode avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * input cascode
@@ -19,7 +19,7 @@ XMcas drain pcasc cascode avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=
 XMncas drain ncasc mid avss sg13_hv_nmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=22.04u pd=21.52u ; density of the ncasc diode
 
 * degeneration and gain resistor
-* gain = rload / (rsrc + 1/gm), all rhigh like the bias resistor, and gm = ln K / R_B tracks them
-XRsrc tail avss avss rhigh w=0.5u l=18u ; about 1/gm of the input device times 4.6, linearises it
+* gain = rload / (n rsrc + 1/gm), all rhigh like the bias resistor, and gm, near ln K / R_B, tracks them
+XRsrc tail avss avss rhigh w=0.5u l=18u ; about four times 1/gm of the input device, linearises it
 XRload drain avss avss rhigh w=0.5u l=780u ; drawn as one device in 15 stripes
 .ends indmux_core
