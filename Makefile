@@ -72,6 +72,8 @@ chart: setup
 
 # signoff sim prints the figures, and the scan's own log the applied current beside each recovered one
 main: setup build
+	@echo "make main: bench scan at tt, the whole circuit with the sequencer in d_cosim, reading the four channels in turn"
+	@echo "make main: one simulation of about 5 minutes on one core"
 	signoff sim signoff/indmux.toml scan --corner tt --out build/sim/main
 	grep '^channel' build/sim/main/spec/scan/tt/post.log
 

@@ -70,7 +70,9 @@ alter vforce dc = $zeroed
 alter rforce = 1
 
 * noise at OUT
-noise v(out) iprobe dec 50 $&band_low $&band_high
+* the last argument keeps each device's share, written for the bench's breakdown
+noise v(out) iprobe dec 50 $&band_low $&band_high 1
+print all > noise_totals.txt
 let total = onoise_total * 1e3
 set out_noise_mv = "$&total"
 setplot previous

@@ -15,7 +15,14 @@ rpd_n pd_n_drive pd_n 1k
 xbias pd pd_n pbias pcasc ncasc pfollow vclamp avdd_bias 0 indmux_bias
 
 * core load: source, cascode, input device as a diode
-xsource source_drain pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xsourcea source_drain pbias unita avdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsourceb source_drain pbias unitb avdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsourcec source_drain pbias unitc avdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsourced source_drain pbias unitd avdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xunita unita avdd 0 rhigh w=1u l=192u
+xunitb unitb avdd 0 rhigh w=1u l=192u
+xunitc unitc avdd 0 rhigh w=1u l=192u
+xunitd unitd avdd 0 rhigh w=1u l=192u
 vload source_drain cascode_source 0
 xcascode drain pcasc cascode_source avdd sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xinput drain drain 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,4 +1,4 @@
-supply: avdd current in wake, reset and integration with the clock running, then in power-down entered with the clock stopped
+supply: avdd and dvdd current in wake, reset and integration with the clock running, then in power-down entered with the clock stopped
 .include indmux_cosim.spice
 .include photodiode.spice
 * trapezoidal, which takes half the time points of gear here
@@ -50,7 +50,7 @@ cload out 0 10p
 
 .control
 set num_threads=1
-save i(vavdd) v(busy) v(xdut.xafe.xcore.xch0_source)
+save i(vavdd) i(vdvdd) v(busy) v(xdut.xafe.xcore.xch0_source)
 let pd_s = (stop_edge + 0.5) * tclk
 let end_s = pd_s + 58.5u
 tran 0.1u $&end_s 0 0.2u
@@ -76,12 +76,15 @@ meas tran again_s when v(busy)=$&half fall=1 from=$&from_s to=$&to_s
 let from_s = (wake_edge + 4.5) * tclk
 let to_s = integrate_s - 2 * tclk
 meas tran wake_a avg i(vavdd) from=$&from_s to=$&to_s
+meas tran dvdd_wake_a avg i(vdvdd) from=$&from_s to=$&to_s
 let from_s = integrate_s + 2 * tclk
 let to_s = reset_s - 2 * tclk
 meas tran integrate_a avg i(vavdd) from=$&from_s to=$&to_s
+meas tran dvdd_integrate_a avg i(vdvdd) from=$&from_s to=$&to_s
 let from_s = reset_s + 2 * tclk
 let to_s = again_s - 2 * tclk
 meas tran reset_a avg i(vavdd) from=$&from_s to=$&to_s
+meas tran dvdd_reset_a avg i(vdvdd) from=$&from_s to=$&to_s
 let wake_ua = -wake_a * 1e6
 let reset_ua = -reset_a * 1e6
 let integrate_ua = -integrate_a * 1e6
@@ -93,12 +96,30 @@ if integrate_ua > active_ua
   let active_ua = integrate_ua
 end
 
+* dvdd in the same windows
+* the sequencer runs in d_cosim here, so its own flip-flops and gates draw nothing from dvdd.
+* the figures hold only the kit buffers on its outputs, the kit inverters ahead of the level
+* shifters and the bench's own kit cells (clock gate, input buffers, busy inverter).
+let dvdd_wake_ua = -dvdd_wake_a * 1e6
+let dvdd_reset_ua = -dvdd_reset_a * 1e6
+let dvdd_integrate_ua = -dvdd_integrate_a * 1e6
+let dvdd_active_ua = dvdd_wake_ua
+if dvdd_reset_ua > dvdd_active_ua
+  let dvdd_active_ua = dvdd_reset_ua
+end
+if dvdd_integrate_ua > dvdd_active_ua
+  let dvdd_active_ua = dvdd_integrate_ua
+end
+
 * power-down
 let from_s = pd_s + 38.5u
 meas tran down_a avg i(vavdd) from=$&from_s to=$&end_s
+meas tran dvdd_down_a avg i(vdvdd) from=$&from_s to=$&end_s
 let probe_s = end_s - 1u
 meas tran busy_down_v find v(busy) at=$&probe_s
 let pd_ua = -down_a * 1e6
+let dvdd_pd_ua = -dvdd_down_a * 1e6
 print wake_ua reset_ua integrate_ua active_ua pd_ua
+print dvdd_wake_ua dvdd_reset_ua dvdd_integrate_ua dvdd_active_ua dvdd_pd_ua
 .endc
 .end

@@ -1,8 +1,10 @@
 wake: whole macro, power-down released after the lit cathode has clamped, out into 10 pF to 1%
 .include indmux_cosim.spice
 .include photodiode.spice
-* gear: trapezoidal stopped at a kit cell with "timestep too small" during the supply ramp
-.options method=gear reltol=1e-3
+* gear: trapezoidal stopped at a kit cell with "timestep too small" during the supply ramp.
+* reltol 1e-4: at 1e-3 the lit cathode stopped the run at slow_cold as the power-down device
+* took it off its junction during the avdd ramp
+.options method=gear reltol=1e-4
 
 * supplies ramp from zero, so the operating point is the trivial one and every level
 * shifter starts from its power-up keeper rather than from a guessed latch state
@@ -21,7 +23,7 @@ vlow low_in 0 0
 xlow low low_in dvdd 0 sg13g2_buf_1
 xbusy busy_n busy dvdd 0 sg13g2_inv_1
 
-* 10 nA on the selected input clamps its cathode during power-down
+* 10 nA on the selected input, whose cathode the power-down device holds at avss until the release
 iphoto in0 0 dc 10n
 xpd0 in0 0 photodiode
 xpd1 in1 0 photodiode

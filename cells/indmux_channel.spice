@@ -14,7 +14,7 @@ XMip off on avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMin off on avss avss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends indmux_tswitch
 
-.subckt indmux_channel in node mid tail drain rst sh row vclamp avdd avss
+.subckt indmux_channel in node mid tail drain rst sh row vclamp pd avdd avss
 * integration capacitor, two units in parallel
 XC1 node avss cap_cmim w=57.7u l=57.7u ; 5 pF, under the 5625 um2 limit of one mim device
 XC2 node avss cap_cmim w=57.7u l=57.7u
@@ -35,4 +35,9 @@ XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * vclamp diode's w/l it carries 1 ua with the cathode still above ground, and with the cathode
 * at the auto-zeroed level it draws under 1 fa even at fast_hot.
 XMclamp avdd vclamp in avss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cathode to avss in power-down
+* with the clamp unbiased, a lit cathode would fall to its junction and draw its photocurrent
+* from avdd through the clamp. this device returns it from avss instead, a few mV below ground
+* at 1 ua, and its leakage when off adds to the dark current of the node.
+XMoff in pd avss avss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends indmux_channel

@@ -263,3 +263,60 @@ signoff/indmux.toml, judged at every corner on the extracted core.
        (doc/failures.rst).
      - Bench noise (no row, ``signoff sim signoff/indmux.toml noise``), the datasheet, and
        the run.log of bench gain, which holds no singular-matrix warning.
+
+Review of the temperature-stable channel
+----------------------------------------
+
+With every row met on the extracted core after the channel's redesign, a reviewer who had no
+part in it read the cells, benches and documents and ran small copies of the benches at one
+corner at a time. F3 to F5 are fixed, or stand in signoff/pending, in the circuit described
+in the datasheet. F1 and F2 belong to the gain modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Three modes 6 dB apart do not fit in 24 to 40 dB with the present gain (28.1 to 28.7
+       dB) as the middle mode.
+     - serious
+     - Not built yet. The default mode is to move to about 31 dB, with modes 5 to 7 dB apart
+       and 1 dB to each band edge.
+     - Pending: rows gain, gain_low and gain_high of the gain modes, not written yet.
+   * - F2
+     - Segments of the gain resistor switched alone give mode ratios of 1.961 to 2.021 for a
+       nominal 2, because the DC point moves with the mode.
+     - serious
+     - Not built yet. Switches at the avss end of R_L with a dummy in the fixed path, and a
+       DC point that does not move with the mode.
+     - Pending: row mode_ratio of the gain modes, not written yet.
+   * - F3
+     - Four cathodes at 1 uA in power-down drew 1.44 uA from avdd at fast_hot through the
+       unbiased clamps, and a cathode fell to -0.47 V.
+     - serious
+     - Each channel has an NMOS (1/1 um) from its cathode to avss, on in power-down, drawn in
+       the core. It returns the photocurrent from avss with the cathode a few mV below
+       ground.
+     - Bench pd_lit: rows pd_lit (at most 1 uA at fast_hot, 0.017 uA) and pd_lit_cathode (at
+       least -0.05 V, lowest -4.2 mV at fast_hot), in the sign-off run before CI's run.
+   * - F4
+     - 90% of the channel's noise power came from the bias, 4,200 to 4,740 electrons at the
+       node.
+     - serious
+     - Every PMOS unit of the bias and the load is a long 8/16 um device over an rhigh
+       source resistor, the beta multiplier runs two units a side with an 80/4 um NMOS unit
+       and R_B in 16 stripes, and the small copies run at a quarter unit.
+     - Bench noise: row noise, at most 2,000 electrons at every corner (1,560 to 1,690), with
+       the five largest device shares printed at each corner.
+   * - F5
+     - The oxide list and its pending row predated the redesign, and make oxide judged gate
+       pairs only.
+     - moderate
+     - make oxide judges every terminal pair of every hv MOS against avdd and was run on the
+       present circuit. The pending row oxide_run was rewritten from that run.
+     - make oxide (doc/oxide.rst), and signoff/pending, where oxide_run stays open at 4.068 V.

@@ -333,3 +333,49 @@ The core's configuration now bypasses the degeneration resistor with a metal str
 signoff/indmux.toml draws the degeneration resistor as rppd (degeneration_type), which keeps
 the gain at 39.4 dB at tt but breaks the temperature tracking, so bench drift reads 12.8 to
 15.4% (``signoff run --only faults``).
+
+Bias noise barely moved by larger devices alone
+-----------------------------------------------
+
+Bench noise gave 4,200 to 4,740 electrons at the node, 90% of the power from the bias. Making
+every PMOS of the pbias mirror 8/16 um and the load 32/16 um at the same W/L (16 times the
+gate area) cut the PMOS flicker, but the total only fell to 2,260 to 2,400 electrons,
+because the thermal noise of the PMOS and of R_B and the flicker of the NMOS pair were left
+(hand runs of copies of the noise deck at the four corners, extracted core with the load
+edited in its netlist). Each PMOS unit now has an rhigh resistor in its source, which cuts
+its flicker and thermal noise by 1 + gm R, and the beta multiplier runs two units a side,
+which halves the relative noise of its current, with the pcasc, pfollow and vclamp copies
+at a quarter unit so the active current stays at 15 uA. Bench noise now reads 1,560 to
+1,690 electrons (``signoff sim``, extracted core).
+
+Start-up slowed by the quarter-unit branches
+--------------------------------------------
+
+With the pcasc copy at a quarter unit and its 25 x 25 um decoupling capacitor kept, pcasc
+took about 4 us to fall at each release of pd, and bench startup read 11.2 us at slow_cold
+against the 10 us row (hand runs of copies of the startup deck). The quarter-unit nodes now
+have 12.5 x 12.5 um capacitors, and bench startup reads under 6 us at every corner.
+
+Operating point lost at slow_cold in the noise deck
+---------------------------------------------------
+
+With the larger bias, ngspice could not find the operating point of the noise deck at
+slow_cold without its transient op, whose 1 GH hold inductor is not a short, so the node
+was left 0.75 V from its auto-zeroed level and the deck read -113 dB. Removing the start-up
+latch's feedback let the operating point converge, which showed the latch as the part that
+the solver cannot resolve. The cause was a copy of the noise deck with the extracted core of
+the earlier load and resistors edited into its netlist: the same bias on the drawn core with
+its new load converges directly at every corner in bench noise and bench gain, so the
+start-up keeps its latch (``signoff sim`` benches noise and gain, slow_cold).
+
+Beta multiplier current following avdd
+--------------------------------------
+
+With the source resistors in the beta multiplier's PMOS, the stacked cascode diode under
+xmp2 left pcasb about 0.6 V at slow_cold, level with the NMOS cascode's source, so xmn2cas
+sat in triode. The bias current then moved 0.67% per 100 mV of avdd (an operating point of
+the bias alone at 3.0 and 3.1 V), bench drift read 5.8% at slow_cold and bench psrr 1.78%.
+Both PMOS cascodes now take pcasc, the diode is closed over xmp2c so that xmn2cas works from
+pbias, and the start-up pulls pcasc as well as pbias. The same operating points move the
+bias current by under 0.03% per 100 mV, bench drift reads 2.5 to 2.8% and bench psrr 0.16
+to 0.25% (``signoff sim``, extracted core).

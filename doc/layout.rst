@@ -17,17 +17,43 @@ Floorplan
 
 The eight 5 pF cap_cmim units form two rows of four, with a pitch of 62.7 um. The band
 between the rows holds one unit of devices for each channel: input device, select device,
-T-switch, shutter and cathode clamp, each channel in the same orientation. Channel i owns
-the top unit of column i and the bottom unit of column 3 - i, so the two units of a
-channel lie on a diagonal and the array is common-centroid. Each input drain steps up to a
-Metal5 bus (mid), and the select devices' four fingers join below them on a Metal5 bus
-(tail). Both buses cross the node spines from above, clear of the shields' gaps. The input
-cascode sits in the band just left of the middle, drawn like an input device with dummies,
-and the cascode load at the right. Under the top row of column 0 a row of rhigh devices of
-one width (0.5 um) holds the gain resistor as one PCell with 15 stripes of 51.3 um, the
-0.5 x 18 um degeneration resistor beside it, and a 52 um dummy at each end. Drawing the gain
-resistor as one device rather than straight segments in series leaves no joint between
-resistor instances (doc/failures.rst).
+T-switch, shutter, cathode clamp and power-down switch, each channel in the same
+orientation. Channel i owns the top unit of column i and the bottom unit of column 3 - i, so
+the two units of a channel lie on a diagonal and the array is common-centroid. Each input
+drain steps up to a Metal5 bus (mid), and the select devices' four fingers join below them
+on a Metal5 bus (tail). Both buses cross the node spines from above, clear of the shields'
+gaps. The input cascode sits in the band just left of the middle, drawn like an input device
+with dummies. Under the top row of column 0 a row of rhigh devices of one width (0.5 um)
+holds the gain resistor as one PCell with 15 stripes of 51.3 um, the 0.5 x 18 um
+degeneration resistor beside it, and a 52 um dummy at each end. Drawing the gain resistor as
+one device rather than straight segments in series leaves no joint between resistor
+instances (doc/failures.rst).
+
+The power-down switch (1 x 1 um) sits in the tie ring below the clamp. Its drain joins the
+cathode's Metal1 between the clamp and the shutter, and its source goes down to the ring. Its
+gate rises on Metal3 to the pd bus, which runs on Metal4 along the band 1.5 um above the
+vclamp bus and reaches the top edge on Metal2 in column 1.
+
+The load's cascode device stays in the band, in the n-well strip of column 2, and its source
+rises on Metal3 to the four current-source units under the top units of columns 2 and 3. The
+units (pmosHV, 8/16 um) stand side by side in one n-well in the same orientation, at a pitch
+of 17.4 um, with a dummy at each end whose gate, source and drain are on avdd. An n-well tie
+runs along the top of the row. The drains meet on a Metal1 bar below the row and the gates on
+a Metal1 bar above it, which goes up to the pbias pin. Above the row the four unit resistors
+(rhigh, 1 um wide) are stacked 1 um apart in the same orientation, between two straight dummy
+stripes tied to avss. Each resistor is one PCell of two 95.39 um stripes and one bend, with
+both heads at the left end. The minus heads share a Metal2 bar to avdd, and each plus head
+reaches its own unit's source through a Metal4 leg at the left end and a Metal3 track above
+the row.
+
+The kit counts the bend so that each resistor is 192.0 um long, and Magic reads 192.96 um,
+0.5% longer and within the 1% of LVS. Magic counts 2 w + ps for a bend, more than the kit, so
+with four stripes of 1 um the two lengths would lie 1.5% apart and no stripe length would
+satisfy both.
+
+Note that the row lies under the Metal2 control lines of channels 2 and 3, so the gates of
+the outer units and the pbias bar cross the in, sh, rst and row lines of those channels. The
+largest of these couplings is 0.60 fF, from rst3 to pbias.
 
 Isolation and matching
 ----------------------
@@ -38,8 +64,8 @@ Isolation and matching
 - Each input and select device has a dummy on both sides, with gate, source and drain on
   avss. The dummies sit beside every channel's devices, not only at the ends of the row,
   so that the four channel units stay identical.
-- The node-side diffusions of each channel (shutter, T-switch and cathode clamp) sit in
-  their own substrate-tie ring.
+- The node-side diffusions of each channel (shutter, T-switch, cathode clamp and power-down
+  switch) sit in their own substrate-tie ring.
 - An n-well strip tied to avdd runs the full height at the left of each channel column.
   These are strips rather than closed rings.
 
@@ -51,8 +77,34 @@ between nodes in the table below.
 Checks
 ------
 
-``signoff run signoff/indmux_core.toml`` finds no DRC error in the kit's deck, matches the
-layout to the schematic (LVS), and meets the gain row at every corner on the extracted core.
+The figures of this section and the next come from ``signoff run signoff/indmux_core.toml``,
+``make rules`` and ``signoff extract signoff/indmux_core.toml`` on the GDS that the present
+script draws. The sign-off finds no DRC error in the kit's deck and matches the layout to the
+schematic (LVS), and the gain row on the extracted core holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, node to OUT (dB)
+     - With the degeneration strap planted (dB)
+   * - tt
+     - 27.01
+     - 37.16
+   * - slow_cold
+     - 26.56
+     - 35.72
+   * - fast_hot
+     - 27.08
+     - 34.28
+   * - fast_warm
+     - 27.20
+     - 36.42
+
+The capacitor unit wired to another channel's node is caught by LVS. The strap that
+bypasses the degeneration resistor is not caught, because the gain it gives stays inside the
+row's 24 to 40 dB at every corner, so the run ends in SIGNOFF FAIL.
+
 The project's own rule script (``make rules``, run in CI) measures LU.b and the wide-metal
 spacing rules on the built GDS. It finds no violation, and the farthest N+ point outside an
 n-well lies 6.55 um from a substrate tie.
@@ -80,6 +132,9 @@ the plan is 4 fF for each pair.
 
 The input drains now sit on mid rather than on drain, so most of what a node couples to the
 stage's output goes to mid (0.70 fF at most), where the cascode holds the voltage still.
+
+pd couples 0.25 to 0.27 fF to each node and 9.4 fF to the vclamp bus beside it. pd stays
+still through a conversion.
 
 With the extracted core in place of the 4 fF estimates of the schematic, the crosstalk row
 of ``signoff run signoff/indmux.toml`` fell from 0.31% to under 0.01% of the swing (README).

@@ -1,4 +1,4 @@
-"""Highest gate-source, gate-drain and drain-source voltage of every hv MOS over a transient."""
+"""Highest voltage between every two terminals of every hv MOS over a transient."""
 
 import re
 from pathlib import Path
@@ -9,6 +9,9 @@ HV = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 RATED_V = 3.3
 LEAST_L_UM = {"nmos": 0.6, "pmos": 0.5}
 GROUNDS = {"0", "gnd"}
+TERMINALS = ("drain", "gate", "source", "bulk")
+PAIRS = (("gate-source", "gate", "source"), ("gate-drain", "gate", "drain"), ("gate-bulk", "gate", "bulk"),
+         ("drain-source", "drain", "source"), ("drain-bulk", "drain", "bulk"), ("source-bulk", "source", "bulk"))
 # edges shorter than this are switching overshoot, not oxide stress
 HELD_S = 10e-9
 # bench oxide runs at reltol 1e-3, which leaves a node at a 3.6 V rail uncertain by about 4 mV
@@ -121,8 +124,8 @@ def sustained(time, volts, held):
 
 
 def stress(devices, names, table, held=HELD_S):
-    """[(device, kind, w, l, gs, gd, ds, peak)]: each voltage's highest magnitude held for `held`
-    seconds, and the highest instantaneous one of the three."""
+    """[(device, kind, w, l, levels, peak)]: levels maps each pair of PAIRS to the highest magnitude
+    held for `held` seconds, and peak is the highest instantaneous one over every pair."""
     columns = {}
     for index, name in enumerate(names):
         match = re.fullmatch(r"v\((.+)\)", name)
@@ -139,20 +142,33 @@ def stress(devices, names, table, held=HELD_S):
         return table[:, columns[node]]
 
     found = []
-    for name, kind, drain, gate, source, _, width, length in devices:
-        d, g, s = volts(drain), volts(gate), volts(source)
-        pairs = [np.abs(g - s), np.abs(g - d), np.abs(d - s)]
-        found.append((name, kind, width, length, *[sustained(time, pair, held) for pair in pairs],
-                      float(max(np.max(pair) for pair in pairs))))
+    for name, kind, *nodes, width, length in devices:
+        if len(nodes) != len(TERMINALS):
+            raise OxideError(f"{name}: {len(nodes)} nodes, a MOS needs four")
+        waves = {terminal: volts(node) for terminal, node in zip(TERMINALS, nodes)}
+        differences = {pair: np.abs(waves[first] - waves[second]) for pair, first, second in PAIRS}
+        levels = {pair: sustained(time, difference, held) for pair, difference in differences.items()}
+        peak = float(max(np.max(difference) for difference in differences.values()))
+        found.append((name, kind, width, length, levels, peak))
     return found
 
 
+def worst(rows):
+    """(device, pair, volts) of the highest held level over every row and pair."""
+    if not rows:
+        raise OxideError("no hv MOS to judge")
+    candidates = [(level, row[0], pair) for row in rows for pair, level in row[4].items()]
+    level, device, pair = max(candidates, key=lambda candidate: candidate[0])
+    return device, pair, level
+
+
 def judge(row, avdd):
-    """Reasons a device's stress breaks the rules: short channel above the rating, oxide above avdd."""
-    _, kind, _, length, gs, gd, ds = row[:7]
+    """Reasons a device's stress breaks the rules: short channel above the rating, any pair above avdd."""
+    _, kind, _, length, levels = row[:5]
     reasons = []
-    if max(gs, gd, ds) > RATED_V and length < LEAST_L_UM[kind]:
+    if max(levels.values()) > RATED_V and length < LEAST_L_UM[kind]:
         reasons.append(f"l {length:g} um under {LEAST_L_UM[kind]:g} um")
-    if max(gs, gd) > avdd + ROUNDING_V:
-        reasons.append(f"oxide {max(gs, gd):.3f} V above avdd {avdd:g} V")
+    for pair, level in levels.items():
+        if level > avdd + ROUNDING_V:
+            reasons.append(f"{pair} {level:.3f} V above avdd {avdd:g} V")
     return reasons

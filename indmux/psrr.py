@@ -12,6 +12,9 @@ from .traces import TraceError, falling_crossing, read, rising_crossing, window_
 SWING = WINDOW[1] - WINDOW[0]
 FLAT_V = 1e-3
 LEAST_STEP_V = 0.05
+SETTLED_V = 1e-3
+# a difference still moving in the second half of the stretch after the step has no settled value
+SETTLED_SHARE = 0.5
 
 
 def step_time(time, supply):
@@ -24,10 +27,27 @@ def step_time(time, supply):
     return crossing(time, supply, middle), size
 
 
+def settling(grid, difference):
+    """Time from grid[0] after which difference stays within SETTLED_V of its last value."""
+    away = np.nonzero(np.abs(difference - difference[-1]) > SETTLED_V)[0]
+    if away.size == 0:
+        return 0.0
+    last = away[-1]
+    before, after = abs(difference[last] - difference[-1]), abs(difference[last + 1] - difference[-1])
+    share = (before - SETTLED_V) / (before - after)
+    settle = float(grid[last] + share * (grid[last + 1] - grid[last]) - grid[0])
+    if settle > SETTLED_SHARE * (grid[-1] - grid[0]):
+        raise TraceError(f"OUT is still more than {SETTLED_V * 1e3:.3g} mV from its settled shift "
+                         f"{settle * 1e6:.4g} us after the step, beyond the first half of the "
+                         f"{(grid[-1] - grid[0]) * 1e6:.4g} us left in the window")
+    return settle
+
+
 def shift(flat, stepped):
-    """(settled shift, jump, step time, step size) in V and s. Each shift is OUT of the stepped run less OUT of
-    the flat one. The settled shift is read at the end of the flat run's window, and the jump is the largest
-    difference after the step."""
+    """(settled shift, jump, settling time, step time, step size) in V and s. Each shift is OUT of the stepped
+    run less OUT of the flat one. The settled shift is read at the end of the flat run's window, the jump is
+    the largest difference after the step, and the settling time runs from the step until the difference
+    stays within SETTLED_V of the settled shift."""
     time, (out, reset, supply) = flat
     if float(np.ptp(supply)) > FLAT_V:
         raise TraceError(f"avdd moves {np.ptp(supply) * 1e3:.3g} mV in the run without the step")
@@ -45,7 +65,7 @@ def shift(flat, stepped):
     grid = np.linspace(step_time_s, stop, 2001)
     difference = np.interp(grid, stepped[0], stepped[1][0]) - np.interp(grid, time, out)
     jump = float(difference[np.argmax(np.abs(difference))])
-    return float(difference[-1]), jump, step_time_s, size
+    return float(difference[-1]), jump, settling(grid, difference), step_time_s, size
 
 
 def measure(folder):
@@ -57,13 +77,14 @@ def measure(folder):
 
 def main():
     try:
-        settled, jump, step_time_s, size = measure(os.environ.get("SIGNOFF_DIR", "."))
+        settled, jump, settle_s, step_time_s, size = measure(os.environ.get("SIGNOFF_DIR", "."))
     except TraceError as error:
         print(f"psrr: {error}", file=sys.stderr)
         return 1
     print(f"step_mv = {size * 1e3:.4g}")
     print(f"step_us = {step_time_s * 1e6:.5g}")
     print(f"jump_mv = {jump * 1e3:.4g}")
+    print(f"settle_us = {settle_s * 1e6:.4g}")
     print(f"shift_mv = {settled * 1e3:.4g}")
     print(f"shift_pct = {100 * abs(settled) / SWING:.4g}")
     return 0

@@ -31,6 +31,7 @@ BOTTOM_OWNERS = [3, 2, 1, 0]
 MID_BUS = 22.4
 TAIL_BUS = 4.5
 TIE_STRIP = 45.0
+PD_BUS = 27.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -72,11 +73,11 @@ def label(text, metal, x, y):
     core.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def place(name, params, x, y):
+def place(name, params, x, y, rotation=0):
     cell = layout.create_cell(name, KIT, params)
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
-    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
     return cell
 
 
@@ -106,8 +107,8 @@ class Mos:
 
 
 # gate, source and drain on one M1 piece
-def dummy(width, length, x, y):
-    place("nmosHV", {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
+def dummy(width, length, x, y, kind="nmosHV"):
+    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
     gate = x + 0.34 + length / 2
     rect("poly", x + 0.34, y - 0.85, x + 0.34 + length, y)
     square("cont", gate, y - 0.6, 0.16)
@@ -228,6 +229,16 @@ def channel(index):
 
     # drain
     path("m4", [local(series_b.right), (28.63, 24.5)], 0.4)
+
+    # power-down switch from the cathode to the ring, gate from the pd bus
+    off = mos("nmosHV", 1, 1, 19.5, 12.0)
+    off.extend_up("left", at(0, 15.4)[1])
+    off.pad("right")
+    box("m1", 20.88, 4.3, 21.18, 11.4)
+    off_x, off_y = local(off.gate)
+    stack(off_x, off_y, 1, 3)
+    path("m3", [(off_x, off_y), (off_x, PD_BUS)], 0.4)
+    stack(off_x, PD_BUS, 3, 4)
 
     # input device, two fingers, gate contact under the drain finger
     place("nmosHV", {"w": "20u", "l": "1u", "ng": "2"}, *at(38.0, 12.0))
@@ -391,6 +402,7 @@ def band():
     # buses
     rect("m4", 5.0, BAND + 24.3, WIDTH - 5.0, BAND + 24.7)
     rect("m4", 15.0, BAND + 25.8, WIDTH - 15.0, BAND + 26.2)
+    rect("m4", 15.0, BAND + PD_BUS - 0.2, 3 * PITCH + 21.0, BAND + PD_BUS + 0.2)
     rect("m5", 5.0, BAND + MID_BUS - 0.3, WIDTH - 5.0, BAND + MID_BUS + 0.3)
     rect("m5", 5.0, BAND + TAIL_BUS - 0.3, WIDTH - 5.0, BAND + TAIL_BUS + 0.3)
     rect("m5", 0.5, BAND + 13.0, WIDTH - 0.5, BAND + 15.0)
@@ -401,21 +413,98 @@ def band():
     label("mid", "m5", WIDTH / 2, BAND + MID_BUS)
     label("tail", "m5", WIDTH / 2, BAND + TAIL_BUS)
 
-    # cascode load in the middle n-well strip
+    # pd pin
+    x = PITCH + 47.0
+    via(x, BAND + PD_BUS, 2, 4)
+    wire("m2", [(x, BAND + PD_BUS), (x, HEIGHT - 0.2)], 0.3)
+    label("pd", "m2", x, HEIGHT - 0.4)
+
+    # load cascode in the middle n-well strip
     left = 2 * PITCH
-    source = Mos("pmosHV", 8, 4, left + 3.0, BAND + 12.0)
     cascode = Mos("pmosHV", 8, 1, left + 9.5, BAND + 12.0)
-    source.pad("left")
-    wire("m1", [source.left, (left + 1.5, BAND + 11.4)], 0.3)
-    source.pad("right")
-    cascode.pad("left")
-    wire("m1", [source.right, cascode.left], 0.3)
+    cascode.pad("left", 3)
     cascode.pad("right", 4)
     wire("m4", [cascode.right, (cascode.right[0], BAND + 24.5)], 0.4)
-    for name, device in (("pbias", source), ("pcasc", cascode)):
-        via(*device.gate, 1, 2)
-        wire("m2", [device.gate, (device.gate[0], HEIGHT - 0.2)], 0.3)
-        label(name, "m2", device.gate[0], HEIGHT - 0.4)
+    via(*cascode.gate, 1, 2)
+    wire("m2", [cascode.gate, (cascode.gate[0], HEIGHT - 0.2)], 0.3)
+    label("pcasc", "m2", cascode.gate[0], HEIGHT - 0.4)
+    return cascode.left
+
+
+def load(cascode):
+    # current-source units under the top capacitors of columns 2 and 3, a dummy at each end
+    left = 2 * PITCH
+    pitch, length, width = 17.4, 16, 8
+    row = left + 13.4
+    y = TOP_ROW + 1.9
+    bar = TOP_ROW + 0.6
+    tie = y + width + 1.3
+    end = row + 5 * pitch + length + 0.68
+    rect("nwell", row - 1.7, y - 0.62, end + 0.7, tie + 1.3)
+    rect("thickox", row - 2.2, BAND + BAND_HEIGHT, end + 1.2, tie + 1.6)
+    tap_line(row - 1.0, tie, end, tie + 0.6, implant=False)
+
+    units = []
+    for position in range(6):
+        x = row + position * pitch
+        if position in (0, 5):
+            dummy(width, length, x, y, "pmosHV")
+            outer = x + 0.07 if position == 0 else x + length + 0.45
+            rect("m1", outer, y + width, outer + 0.16, tie)
+        else:
+            units.append(Mos("pmosHV", width, length, x, y))
+
+    # drains on a bar up from the cascode, gates on pbias
+    wire("m3", [cascode, (cascode[0], bar)], 0.4)
+    via(cascode[0], bar, 1, 3)
+    wire("m1", [(cascode[0], bar), (units[-1].right[0], bar)], 0.3)
+    for unit in units:
+        unit.pad("right")
+        rect("m1", unit.right[0] - 0.08, bar, unit.right[0] + 0.08, unit.right[1])
+    wire("m1", [units[0].gate, units[-1].gate], 0.3)
+    gate = units[1].gate
+    via(*gate, 1, 2)
+    wire("m2", [gate, (gate[0], HEIGHT - 0.2)], 0.3)
+    label("pbias", "m2", gate[0], HEIGHT - 0.4)
+
+    # unit resistors, two stripes each, heads on the left
+    # each stripe is 95.39 um, so the kit's length with its bend is 192 um and Magic's
+    # (which counts 2 w + ps for the bend) 0.5% more. four stripes would put the two 1.5% apart.
+    stripe = 95.39
+    head = left + 16.9
+    origin = head + 0.28
+    bottom = TOP_ROW + 16.4
+    # tops of the dummy, the four units and the dummy, 1 um apart
+    tops, top = [], bottom
+    for size in (1.0, 2.18, 2.18, 2.18, 2.18, 1.0):
+        tops.append(top + size)
+        top += size + 1.0
+    for top in (tops[0], tops[-1]):
+        place("rhigh", {"w": "1u", "l": f"{stripe}u", "b": "0"}, origin, top, 3)
+        via(head, top - 0.5, 1, 5)
+        via(origin + stripe + 0.28, top - 0.5, 1, 5)
+    for n, (unit, top) in enumerate(zip(units, tops[1:-1])):
+        place("rhigh", {"w": "1u", "l": f"{stripe}u", "b": "1", "ps": "0.18u"}, origin, top, 3)
+        via(head, top - 1.68, 1, 2)
+
+        # plus head down a leg to a track, then to the unit's source
+        leg = head - 1.0 - 0.8 * n
+        track = TOP_ROW + 12.8 + 0.8 * n
+        wire("m1", [(head, top - 0.5), (leg, top - 0.5)], 0.3)
+        via(leg, top - 0.5, 1, 4)
+        wire("m4", [(leg, top - 0.5), (leg, track)], 0.3)
+        via(leg, track, 3, 4)
+        unit.pad("left", 3)
+        wire("m3", [(leg, track), (unit.left[0], track), unit.left], 0.3)
+
+    # avdd from the band's bus to the n-well tie and the minus heads
+    riser = left + 12.6
+    minus = tops[1] - 1.68
+    via(riser, BAND + 14.0, 3, 5)
+    via(riser, tie + 0.3, 1, 3)
+    wire("m3", [(riser, BAND + 14.0), (riser, minus), (head, minus)], 0.4)
+    via(head, minus, 2, 3)
+    wire("m2", [(head, minus), (head, tops[4] - 1.68)], 0.3)
 
 
 def input_cascode():
@@ -493,7 +582,7 @@ def resistors():
 capacitors()
 for index in range(4):
     channel(index)
-band()
+load(band())
 input_cascode()
 resistors()
 

@@ -125,11 +125,15 @@ four planted faults are patches under tests/faults/.
 
 ## Use
 
-Both commands do every set-up step on a fresh machine with the design tools (ngspice,
-Yosys, Icarus Verilog, KLayout, Magic, netgen, OpenVAF and `signoff`), installing Debian's
-packages and a Python for the measurement code under build/. PDK_ROOT must name the root of
-the PDKs, the folder that holds ihp-sg13g2 (on the design machine `echo $PDK_ROOT` gives
-/opt/pdk). Every kit file is reached through it.
+Both commands do every set-up step on a fresh design machine. They install make and, through
+`make setup`, Debian's python3-venv, python3-numpy, python3-pytest and python3-matplotlib,
+and make build/venv from /usr/bin/python3 with the system's packages visible, for the
+measurement code. The venv takes the Python module of the installed KLayout, and pip adds
+klayout 0.30.12 only where that module cannot be imported. The design tools are not
+installed and must be on the machine: ngspice, Yosys, Icarus Verilog, KLayout, Magic, netgen,
+OpenVAF, OpenROAD with the stock flow in FLOW_HOME (for bench flow) and `signoff`.
+PDK_ROOT must name the root of the PDKs, the folder that holds ihp-sg13g2 (on the design
+machine `echo $PDK_ROOT` gives /opt/pdk). Every kit file is reached through it.
 
 ```
 apt-get update && apt-get install -y make && make main
@@ -137,22 +141,32 @@ apt-get update && apt-get install -y make && make test
 ```
 
 The last run used the versions below, each as its own version command reports it on the
-design machine.
+design machine. The Python packages are read with
+`build/venv/bin/python3 -c "import numpy, pytest, matplotlib, klayout; print(numpy.__version__, pytest.__version__, matplotlib.__version__, klayout.__version__)"`.
 
-| tool | version | command |
-|---|---|---|
-| ngspice | 45 | `ngspice --version` |
-| Yosys | 0.69+post | `yosys -V` |
-| Icarus Verilog | 13.0 (stable) | `iverilog -V` |
-| KLayout | 0.30.8 | `klayout -v` |
-| Magic | 8.3.629 | `magic --version` |
-| netgen | 1.5.321 | `netgen -batch quit` |
-| OpenVAF | OpenVAF-reloaded, version reported as unknown | `openvaf --version` |
-| signoff | 1.6c | `signoff --version` |
-| Python | 3.13.5 (/usr/bin/python3, the base of build/venv) | `build/venv/bin/python3 --version` |
+| tool | version | command | source |
+|---|---|---|---|
+| ngspice | 45 | `ngspice --version` | design machine |
+| Yosys | 0.69+post | `yosys -V` | design machine |
+| Icarus Verilog | 13.0 (stable) | `iverilog -V` | design machine |
+| KLayout | 0.30.8 | `klayout -v` | design machine |
+| Magic | 8.3.629 | `magic --version` | design machine |
+| netgen | 1.5.321 | `netgen -batch quit` | design machine |
+| OpenVAF | OpenVAF-reloaded, version reported as unknown | `openvaf --version` | design machine |
+| OpenROAD | 26Q2 | `openroad -version` | design machine |
+| signoff | 1.6c | `signoff --version` | design machine |
+| Python | 3.13.5 | `build/venv/bin/python3 --version` | /usr/bin/python3 of the design machine, the base of build/venv (Debian python3-venv, `make setup`) |
+| numpy | 2.2.4 | `numpy.__version__` | Debian python3-numpy, `make setup` |
+| pytest | 8.3.5 | `pytest.__version__` | Debian python3-pytest, `make setup` |
+| matplotlib | 3.10.1+dfsg1 | `matplotlib.__version__` | Debian python3-matplotlib, `make setup` |
+| klayout (Python) | 0.30.8 | `klayout.__version__` | the module of the installed KLayout (/usr/lib/klayout/pymod); pip's klayout 0.30.12 where it is missing |
+
+The design machine also holds Debian's Icarus Verilog 12.0 in /usr/bin. The one in
+/usr/local/bin, 13.0, comes first on PATH and is the one used.
 
 `make main` synthesises the sequencer, draws the core and runs the whole circuit at tt with
-the four channels read in turn (bench scan), with the clock running throughout. It prints
+the four channels read in turn (bench scan), with the clock running throughout. It says what
+it runs and about how long that takes before the simulation starts. At the end it prints
 the applied and the recovered photocurrent of each channel (for example `channel 1: applied
 5 nA, recovered 5.012 nA`) and says that channel 0 is the calibration, whose slope sets volts
 per charge, so it recovers its applied 10 nA exactly. The figures (slope_N_v_per_ms,
@@ -175,10 +189,12 @@ and on the gate netlist. Other targets:
 | `make oxide` | every hv device above 3.3 V over whole-circuit runs, one with 1 uA on a deselected input (doc/oxide.rst) |
 | `make macro` | the macro with the sequencer as kit transistors, at tt |
 
-CI (.ci/run) installs what it uses, runs `make test` and `make rules`, then `signoff run` on
-each configuration in signoff/, and prints signoff/pending. On a clean clone with an empty
-HOME it took 590 s of wall time on 8 cores, most of it in the sign-off of indmux (477 s
-for the rows, with bench scan at tt the longest, and 61 s for its two planted faults).
+CI (.ci/run) installs make with apt-get and runs `make setup`, which installs the rest as
+above, and expects the design tools on the machine. It then runs `make test` and `make
+rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. On
+a clean clone with an empty HOME it took 590 s of wall time on 8 cores, most of it in the
+sign-off of indmux (477 s for the rows, with bench scan at tt the longest, and 61 s for its
+two planted faults).
 
 ## Simulation notes
 
