@@ -36,6 +36,9 @@ ROWS = {
     "overload_clamp": "lowest deselected cathode at 1 uA (V, project)",
     "overload_shift": "OUT shift by 1 uA on a deselected input (%, project)",
     "model_vpq": "model volts per charge against the transistors (%, project)",
+    "pd_lit": "avdd current in power-down, four cathodes at 1 uA (uA, project)",
+    "pd_lit_cathode": "lowest cathode in power-down, four at 1 uA (V, project)",
+    "noise": "circuit noise at the node, estimate from .noise (e rms, project)",
 }
 
 PARAMETERS = (

@@ -11,8 +11,10 @@ is the bias resistor that sets gm, so the conversion gain is a ratio of like res
 holds its 27 C value within about 2% from -40 to 125 C. Reset ties the selected gate to the
 shared drain, which auto-zeroes the stage at every corner, and integration then moves OUT
 upward. A PMOS source follower in its own well drives OUT into 10 pF. A self-biased beta
-multiplier with cascodes and a start-up sets every current independently of avdd and holds
-each lit cathode above ground through a clamp device, up to 1 uA, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
+multiplier with cascodes and a start-up sets every current independently of avdd from long,
+degenerated PMOS units that keep the bias quiet, and holds each lit cathode above ground
+through a clamp device, up to 1 uA. In power-down a device on each cathode returns its
+photocurrent from avss, so daylight does not raise the power-down current, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
 holds reset and releases the shutter through 13 cross-coupled level shifters.
 
 ```
@@ -59,36 +61,41 @@ limits are the specification's.
 <!-- figures begin -->
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
-| gain, node to OUT (dB) | 24 to 40 | 28.71 | 28.78 | 28.42 | 28.53 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.1205 | 0.9754 | 0.1138 | 0.2219 |
-| recovery error at 100 pA (%) | at most 10 | 0.001644 | 0.0002148 |  | 0.008763 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006377 | 0.005796 | 0.006364 | 0.007239 |
-| wake-up to 1% with reset held (us) | at most 20 | 11.12 | 13.53 | 9.969 | 10.12 |
-| avdd current, active (uA) | at most 40 at tt | 14.98 |  |  |  |
-| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.01314 |  |
-| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.44 | 1.28 | 1.7 | 1.55 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.17 |  |  |  |
-| reset loop phase margin (deg) | at least 60 | 92.34 | 92.32 | 92.37 | 92.36 |
-| bias start-up to 90% (us) | at most 10 | 2.138 | 3.291 | 1.589 | 1.517 |
-| start-up current once up (nA) | at most 10 | 0.0001794 | 9.332e-06 | 0.06395 | 0.01354 |
-| model gain against the transistors (dB) | at most 1 | 0.0002 | 0.0002 | 0.0008 | 0.0005 |
+| gain, node to OUT (dB) | 24 to 40 | 28.49 | 28.65 | 28.08 | 28.22 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.103 | 1.013 | 0.05213 | 0.1853 |
+| recovery error at 100 pA (%) | at most 10 | 0.0002138 | 0.0009438 |  | 0.09 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006105 | 0.005661 | 0.006342 | 0.007204 |
+| wake-up to 1% with reset held (us) | at most 20 | 10.49 | 13.85 | 10.19 | 10.25 |
+| avdd current, active (uA) | at most 40 at tt | 14.04 |  |  |  |
+| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.0169 |  |
+| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.43 | 1.29 | 1.62 | 1.53 |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.9179 |  |  |  |
+| reset loop phase margin (deg) | at least 60 | 92.38 | 92.35 | 92.43 | 92.42 |
+| bias start-up to 90% (us) | at most 10 | 2.86 | 2.315 | 5.281 | 3.63 |
+| start-up current once up (nA) | at most 10 | 0.0001682 | 0.0004017 | 0.06395 | 0.01354 |
+| model gain against the transistors (dB) | at most 1 | 0.0005 | 0.0005 | 0.0011 | 0.0008 |
 | sequencer bench failures | at most 0 | 0 |  |  |  |
 | sequencer unknown outputs after reset | at most 0 | 0 |  |  |  |
 | sequencer flow, routing and DRC violations | at most 0 | 0 |  |  |  |
 | sequencer flow, worst setup slack (ns) | at least 0 | 99.54 |  |  |  |
 | sequencer flow, worst hold slack (ns) | at least 0 | 0.1212 |  |  |  |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.00247 |  |  |  |
-| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 1.946 | 1.861 | 2.089 | 2.089 |
-| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.09357 | 0.05849 | 0.1543 | 0.133 |
-| lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.03977 | 0.008121 | 0.108 | 0.08495 |
-| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007572 | 0.005596 | 0.01047 | 0.009538 |
-| model volts per charge against the transistors (%, project) | at most 2 | 0.0259 | 0.369 | 0.668 | 0.435 |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.002638 |  |  |  |
+| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 2.639 | 2.53 | 2.809 | 2.809 |
+| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.1908 | 0.164 | 0.2542 | 0.2286 |
+| lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.0307 | 0.001881 | 0.09472 | 0.0729 |
+| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007524 | 0.005618 | 0.01029 | 0.009437 |
+| model volts per charge against the transistors (%, project) | at most 2 | 1.3 | 0.815 | 2.33 | 1.93 |
+| avdd current in power-down, four cathodes at 1 uA (uA, project) | at most 1 at fast_hot |  |  | 0.01693 |  |
+| lowest cathode in power-down, four at 1 uA (V, project) | at least -0.05 | -0.003361 | -0.002792 | -0.004216 | -0.003669 |
+| circuit noise at the node, estimate from .noise (e rms, project) | at most 2000 | 1620 | 1654 | 1688 | 1560 |
 <!-- figures end -->
 
 Rows marked project are the project's own, beyond the specification: volts per charge
 over temperature (bench drift), the shift of OUT after an avdd step (bench psrr), a
-deselected input lit at 1 uA (bench overload) and the model's volts per charge (bench
-model). The model's parameters at each corner and the sequencer's routed area are in the
+deselected input lit at 1 uA (bench overload), the model's volts per charge (bench
+model), the avdd current and the lowest cathode in power-down with all four inputs lit at
+1 uA (bench pd_lit), and the circuit noise at the node (bench noise, an estimate from
+.noise, which also prints the five devices with the largest shares). The model's parameters at each corner and the sequencer's routed area are in the
 datasheet, from the same run.
 
 `signoff run signoff/indmux_core.toml` checks the drawn core alone: no DRC error, an LVS
@@ -100,19 +107,22 @@ the core's layout, which moves the model's gain and breaks the temperature track
 caught by bench drift at every corner, and a RESET count one clock short in the RTL, caught
 by bench logic.
 
-signoff/pending holds two rows of the project's own: the gate oxide of some bias devices for
-under 0.5 us after the release of pd, with its best figure and four attempts, and the kit's
-DRC deck, which misses a Metal1 spacing and part of LU.b, so that tools/rules.py stands in
-for those rules. CI prints that list.
+signoff/pending holds four rows, all of the project's own: psrr, missed at fast_hot and
+fast_warm, and model_vpq, missed at fast_hot, each with its best figure and what was tried;
+oxide_run, the list of hv devices whose terminal pairs exceed avdd in whole-circuit runs of
+the present circuit; and the kit's DRC deck, which misses a Metal1 spacing and part of
+LU.b, so that tools/rules.py stands in for those rules. CI prints that list.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine (read
 `signoff help`). It runs the benches at the locked corners and holds each figure to the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row of
-the specification listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI both
-configurations end in SIGNOFF PASS. The two items in signoff/pending, oxide_run and
-drc_deck, are checks of the project's own that signoff does not run, and CI prints them.
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row
+listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI indmux_core ends in
+SIGNOFF PASS and indmux in SIGNOFF OPEN, because the project's rows psrr and model_vpq are
+missed at the fast corners and stand in signoff/pending. Every row of the specification is
+met. oxide_run and drc_deck are checks of the project's own that signoff does not run, and
+CI prints them.
 
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
@@ -167,10 +177,21 @@ The design machine also holds Debian's Icarus Verilog 12.0 in /usr/bin. The one 
 `make main` synthesises the sequencer, draws the core and runs the whole circuit at tt with
 the four channels read in turn (bench scan), with the clock running throughout. It says what
 it runs and about how long that takes before the simulation starts. At the end it prints
-the applied and the recovered photocurrent of each channel (for example `channel 1: applied
-5 nA, recovered 5.012 nA`) and says that channel 0 is the calibration, whose slope sets volts
+the applied and the recovered photocurrent of each channel and says that channel 0 is the calibration, whose slope sets volts
 per charge, so it recovers its applied 10 nA exactly. The figures (slope_N_v_per_ms,
-recovered_N_na, error_N_pct and error_pct) come before those lines. `make test` builds everything
+recovered_N_na, error_N_pct and error_pct) come before those lines. Bench scan at tt in CI's run
+of the commit that brought the quieter bias printed:
+
+```
+channel 0 is the calibration: its slope sets volts per charge, so it recovers its applied current exactly
+channel 0: applied 10 nA, recovered 10 nA
+channel 1: applied 5 nA, recovered 5.007 nA
+channel 2: applied 2.5 nA, recovered 2.505 nA
+channel 3: applied 7.5 nA, recovered 7.431 nA
+```
+
+`make main` typically takes about 5 minutes of wall time, nearly all of it in the one
+simulation. `make test` builds everything
 that plain `make` builds and runs the Python tests and the sequencer's testbench on the RTL
 and on the gate netlist. Other targets:
 
@@ -186,15 +207,14 @@ and on the gate netlist. Other targets:
 | `make figures` | the tables of doc/figures.rst and of this README from the last `make signoff` |
 | `make chart` | the gm*ro chart |
 | `make crossings` | every block's shortest bench at the crossings that no locked corner holds (doc/crossings.rst) |
-| `make oxide` | every hv device above 3.3 V over whole-circuit runs, one with 1 uA on a deselected input (doc/oxide.rst) |
+| `make oxide` | every terminal pair of every hv device against avdd over whole-circuit runs, one with 1 uA on a deselected input (doc/oxide.rst) |
 | `make macro` | the macro with the sequencer as kit transistors, at tt |
 
 CI (.ci/run) installs make with apt-get and runs `make setup`, which installs the rest as
 above, and expects the design tools on the machine. It then runs `make test` and `make
 rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. On
-a clean clone with an empty HOME it took 590 s of wall time on 8 cores, most of it in the
-sign-off of indmux (477 s for the rows, with bench scan at tt the longest, and 61 s for its
-two planted faults).
+a clean clone with an empty HOME it took 551 s of wall time on 8 cores, most of it in the
+sign-off of indmux (457 s for the rows and 49 s for its two planted faults).
 
 ## Simulation notes
 
