@@ -379,3 +379,14 @@ Both PMOS cascodes now take pcasc, the diode is closed over xmp2c so that xmn2ca
 pbias, and the start-up pulls pcasc as well as pbias. The same operating points move the
 bias current by under 0.03% per 100 mV, bench drift reads 2.5 to 2.8% and bench psrr 0.16
 to 0.25% (``signoff sim``, extracted core).
+
+pcasc pulled to avss in power-down
+----------------------------------
+
+In power-down the load's cascode node floats once the units and XMcas are off, and the
+power-down edges kick it to 4.09 V, 0.49 V above avdd, against the grounded drain
+(``make oxide``, slow_cold at 3.6 V). Pulling pcasc to avss instead of avdd in power-down,
+so that XMcas ties that node to the drain, drew the pcasc diode's current from avdd through
+its source resistor into the pull-down, and bench supply read 2.53 uA in power-down at
+fast_hot against the specification's 1 uA (``signoff sim``, extracted core). It was not
+kept, and the cascode node stays listed under oxide_run in signoff/pending.
