@@ -388,5 +388,8 @@ power-down edges kick it to 4.09 V, 0.49 V above avdd, against the grounded drai
 (``make oxide``, slow_cold at 3.6 V). Pulling pcasc to avss instead of avdd in power-down,
 so that XMcas ties that node to the drain, drew the pcasc diode's current from avdd through
 its source resistor into the pull-down, and bench supply read 2.53 uA in power-down at
-fast_hot against the specification's 1 uA (``signoff sim``, extracted core). It was not
-kept, and the cascode node stays listed under oxide_run in signoff/pending.
+fast_hot against the specification's 1 uA (``signoff sim``, extracted core). A PMOS switch
+that opens the pcasc diode's branch in power-down brought it down to 1.26 uA, still over the
+limit, because the four load units then hold the full avdd from source to drain and leak at
+125 C where they held almost none with their drains floating up. Neither was kept, and the
+cascode node stays listed under oxide_run in signoff/pending.
