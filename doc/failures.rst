@@ -393,3 +393,12 @@ that opens the pcasc diode's branch in power-down brought it down to 1.26 uA, st
 limit, because the four load units then hold the full avdd from source to drain and leak at
 125 C where they held almost none with their drains floating up. Neither was kept, and the
 cascode node stays listed under oxide_run in signoff/pending.
+
+Wake stopped at slow_cold by the lit cathode
+--------------------------------------------
+
+With the power-down devices on the cathodes, bench wake at slow_cold stopped 3.1 us into
+the avdd ramp with "timestep too small" at in0, as the device took the lit cathode off its
+junction (the sign-off run before CI's). At reltol 1e-4 instead of 1e-3 the same deck runs
+through and gives 13.85 us (hand runs of a copy of the deck), and bench wake now sets
+1e-4.
