@@ -31,8 +31,8 @@ XMsh in sh node avss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * cathode clamp
 * a lit deselected cathode is held just above ground from avdd rather than by its own junction,
-* so no oxide sees more than avdd and no clamp current enters the substrate. at twice the
-* vclamp diode's w/l it carries 1 ua with the cathode still above ground, and with the cathode
+* so no oxide sees more than avdd and no clamp current enters the substrate. at eight times the
+* w/l of the vclamp diode, which carries a quarter unit, it carries 1 ua with the cathode still above ground, and with the cathode
 * at the auto-zeroed level it draws under 1 fa even at fast_hot.
 XMclamp avdd vclamp in avss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * cathode to avss in power-down

@@ -303,7 +303,7 @@ in the datasheet. F1 and F2 belong to the gain modes, which are not built yet.
        the core. It returns the photocurrent from avss with the cathode a few mV below
        ground.
      - Bench pd_lit: rows pd_lit (at most 1 uA at fast_hot, 0.017 uA) and pd_lit_cathode (at
-       least -0.05 V, lowest -4.2 mV at fast_hot), in the sign-off run before CI's run.
+       least -0.05 V, lowest -4.2 mV at fast_hot), in CI's run on the extracted core.
    * - F4
      - 90% of the channel's noise power came from the bias, 4,200 to 4,740 electrons at the
        node.

@@ -402,3 +402,24 @@ the avdd ramp with "timestep too small" at in0, as the device took the lit catho
 junction (the sign-off run before CI's). At reltol 1e-4 instead of 1e-3 the same deck runs
 through and gives 13.85 us (hand runs of a copy of the deck), and bench wake now sets
 1e-4.
+
+Supply step at the fast corners after the quieter bias
+------------------------------------------------------
+
+With the quieter bias, bench psrr reads 0.254% at fast_hot and 0.229% at fast_warm against
+the project's 0.2% (CI's run). The settled shift is an offset set during the 1 us edge of
+the step: the floating node of channel 0 moves 79 uV at fast_hot and stays there, and the
+stage multiplies it. Larger decoupling of pcasc and ncasc, full-unit vclamp and ncasc
+branches, and the power-down devices removed from the netlist each leave it at 0.254 to
+0.258% (hand runs of copies of the deck at fast_hot). The path that carries the charge is
+not found, and the row stands in signoff/pending.
+
+Model volts per charge at fast_hot after the quieter bias
+---------------------------------------------------------
+
+Bench model reads 2.33% at fast_hot against the project's 2% (CI's run). The model's gain
+agrees within 0.0011 dB at the auto-zeroed point, but the transistors' slope rises 2.4%
+from the bottom of the 0.7 V window to its top at fast_hot (bench function), which the
+model's single gain does not follow. Removing the power-down devices from the netlist gives
+2.31% (a hand run of the model bench on a copy of its netlist), so their leakage is not the
+cause. No fix is made yet, and the row stands in signoff/pending.
