@@ -30,7 +30,7 @@ Xbias pd pd_n pbias pcasc ncasc pfollow vclamp avdd avss indmux_bias
 
 * core
 Xcore in0 in1 in2 in3 drain pbias pcasc ncasc rst0_h rst1_h rst2_h rst3_h
-+ sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp pd avdd avss indmux_core
++ sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp pd pd_n avdd avss indmux_core
 
 * drain held at avss in power-down
 * every reset switch is closed in power-down, so this also holds each integration node near

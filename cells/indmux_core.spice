@@ -3,7 +3,7 @@
 .include indmux_channel.spice
 
 .subckt indmux_core in0 in1 in2 in3 drain pbias pcasc ncasc rst0 rst1 rst2 rst3
-+ sh0 sh1 sh2 sh3 row0 row1 row2 row3 vclamp pd avdd avss
++ sh0 sh1 sh2 sh3 row0 row1 row2 row3 vclamp pd pd_n avdd avss
 Xch0 in0 node0 mid tail drain rst0 sh0 row0 vclamp pd avdd avss indmux_channel
 Xch1 in1 node1 mid tail drain rst1 sh1 row1 vclamp pd avdd avss indmux_channel
 Xch2 in2 node2 mid tail drain rst2 sh2 row2 vclamp pd avdd avss indmux_channel
@@ -21,6 +21,10 @@ XRunitb unitb avdd avss rhigh w=1u l=192u
 XRunitc unitc avdd avss rhigh w=1u l=192u
 XRunitd unitd avdd avss rhigh w=1u l=192u
 XMcas drain pcasc cascode avdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* the cascode node to avdd in power-down
+* with the units and XMcas off it floated, and the power-down edges kicked it 0.49 V above
+* avdd against the grounded drain. held at avdd, no unit sees a voltage and XMcas sees avdd.
+XMpark cascode pd_n avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; smallest, off with its gate at avdd while active
 
 * input cascode
 * the gain resistor must set the output resistance, so the input side is cascoded to many

@@ -391,8 +391,19 @@ its source resistor into the pull-down, and bench supply read 2.53 uA in power-d
 fast_hot against the specification's 1 uA (``signoff sim``, extracted core). A PMOS switch
 that opens the pcasc diode's branch in power-down brought it down to 1.26 uA, still over the
 limit, because the four load units then hold the full avdd from source to drain and leak at
-125 C where they held almost none with their drains floating up. Neither was kept, and the
-cascode node stays listed under oxide_run in signoff/pending.
+125 C where they held almost none with their drains floating up. Neither was kept.
+
+A third arrangement is kept: a small PMOS (XMpark, 0.5/0.5 um) from avdd to the cascode node,
+gated by pd_n, holds that node at avdd in power-down, so that no unit sees a voltage and
+XMcas sees avdd from source to drain. Bench supply still reads 0.017 uA in power-down at
+fast_hot (``signoff sim``, extracted core), and make oxide gives XMcas 3.656 V drain to
+source at slow_cold and 3.6 V, down from 4.068 V. What is left above avdd is 5 to 166 mV on
+39 of 614 rows, the worst a lit deselected cathode in the 1 uA run: the power-down device
+lets go of it when pd falls, and for about 1.5 us, until vclamp has come up, it falls to
+its junction (-0.47 V), so its clamp sees 4.065 V drain to source. A wider park (2/0.5 um)
+moved the kick of the power-down edge from XMpark (3.731 to 3.646 V gate to drain) to XMcas
+(3.675 to 3.747 V drain to source) at fast_hot and was not kept. The rows stand under
+oxide_run in signoff/pending.
 
 Wake stopped at slow_cold by the lit cathode
 --------------------------------------------
@@ -411,8 +422,15 @@ the project's 0.2% (CI's run). The settled shift is an offset set during the 1 u
 the step: the floating node of channel 0 moves 79 uV at fast_hot and stays there, and the
 stage multiplies it. Larger decoupling of pcasc and ncasc, full-unit vclamp and ncasc
 branches, and the power-down devices removed from the netlist each leave it at 0.254 to
-0.258% (hand runs of copies of the deck at fast_hot). The path that carries the charge is
-not found, and the row stands in signoff/pending.
+0.258% (hand runs of copies of the deck at fast_hot).
+
+The same deck on the schematic core reads 0.141% at fast_hot (a hand run of the signoff sim
+folder with --schematic), so the layout added the rest. The extracted core held 3.06 fF
+from in0 to sh0: the input pin and the shutter gate ran side by side on Metal2, 1 um apart,
+over the 90 um to the top edge, and the shutter gate sits at avdd while it is on, so every
+avdd step moved the cathode and the node it is joined to. A grounded Metal2 line between
+the two, tied to the band's top tie row, gives 0.160% at fast_hot and 0.133% at fast_warm
+(``signoff sim``, extracted core).
 
 Model volts per charge at fast_hot after the quieter bias
 ---------------------------------------------------------
@@ -422,4 +440,7 @@ agrees within 0.0011 dB at the auto-zeroed point, but the transistors' slope ris
 from the bottom of the 0.7 V window to its top at fast_hot (bench function), which the
 model's single gain does not follow. Removing the power-down devices from the netlist gives
 2.31% (a hand run of the model bench on a copy of its netlist), so their leakage is not the
-cause. No fix is made yet, and the row stands in signoff/pending.
+cause. The DC sweep of the same bench shows the cause: the gain from the node to OUT rises
+from 25.34 at v_az to 26.02 at 20 mV below it and 26.26 at 35 mV. The model now carries a
+gain that changes along the depth as a cubic, fitted to the sweep over the window's depths,
+and reads 0.019% at fast_hot (``signoff sim``, extracted core).

@@ -24,6 +24,8 @@ RELEASE = 20e-6
 SWEEP_DEPTH = 0.15
 SWEEP_STEP = 0.5e-3
 GAIN_SPAN = 3e-3
+# the cubic of the gain along the depth is fitted up to the window's top and this much beyond it
+DEPTH_MARGIN = 0.1
 
 
 class ModelError(RuntimeError):
@@ -196,8 +198,26 @@ def limited(rise_linear, headroom, sharpness):
     return rise_linear / (1 + np.abs(rise_linear / headroom) ** sharpness) ** (1 / sharpness)
 
 
+def unlimited(rise, headroom, sharpness):
+    """The inverse of limited, for a rise below the headroom."""
+    rise = np.asarray(rise, float)
+    return rise / (1 - np.abs(rise / headroom) ** sharpness) ** (1 / sharpness)
+
+
+def expanded(depth, gain, gain_rise, gain_rise2, depth_low, depth_high):
+    """The model's rise before its bend: the cubic in the depth below v_az, held between depth_low and
+    depth_high and continued straight beyond them, as model/indmux_channel.va writes it."""
+    depth = np.asarray(depth, float)
+    held = np.clip(depth, depth_low, depth_high)
+    slope = gain * (1 + 2 * gain_rise * held + 3 * gain_rise2 * held ** 2)
+    return gain * (held + gain_rise * held ** 2 + gain_rise2 * held ** 3) + slope * (depth - held)
+
+
 def fit_static(node, out, v_az):
-    """(out_az, gain, out_max, sharpness) from the swept node and OUT, reset open."""
+    """{out_az, gain, gain_rise, gain_rise2, depth_low, depth_high, out_max, sharpness} from the swept node
+    and OUT, reset open. The gain and out_az come from a quadratic within GAIN_SPAN of v_az, the cubic's
+    terms from the depths that the recovery window and DEPTH_MARGIN span, and the bend from the whole
+    sweep. The cubic is fitted twice, the second time to the rise with the first bend taken out."""
     node, out = np.asarray(node, float), np.asarray(out, float)
     step = node - v_az
     near = np.abs(step) <= GAIN_SPAN
@@ -210,27 +230,48 @@ def fit_static(node, out, v_az):
     top = float(out.max())
     if top - out_az < 0.5:
         raise ModelError(f"OUT rises only {top - out_az:.3g} V over the sweep, so no limit is seen")
-    rise_linear, rise = -gain * step, out - out_az
-    best = None
-    for out_max in np.linspace(top - 0.05, top + 1.0, 106):
-        for sharpness in np.geomspace(1.0, 40.0, 120):
-            error = float(np.sum((limited(rise_linear, out_max - out_az, sharpness) - rise) ** 2))
-            if best is None or error < best[0]:
-                best = (error, out_max, sharpness)
-    return out_az, gain, best[1], best[2]
+    depth, rise = -step, out - out_az
+    depth_low, depth_high = float(min(depth.min(), 0.0)), (WINDOW[1] + DEPTH_MARGIN) / gain
+    span = depth <= depth_high
+    if span.sum() < 10 or depth[span].max() < depth_high - 4 * SWEEP_STEP:
+        raise ModelError(f"the sweep does not reach {depth_high * 1e3:.3g} mV below the auto-zeroed level")
+
+    def cubic(target):
+        # least squares of (rise - gain depth) on gain (depth^2, depth^3)
+        basis = np.column_stack([gain * depth[span] ** 2, gain * depth[span] ** 3])
+        terms, *_ = np.linalg.lstsq(basis, target[span] - gain * depth[span], rcond=None)
+        return float(terms[0]), float(terms[1])
+
+    def bend(terms):
+        rise_linear, best = expanded(depth, gain, *terms, depth_low, depth_high), None
+        for out_max in np.linspace(top - 0.05, top + 1.0, 106):
+            for sharpness in np.geomspace(1.0, 40.0, 120):
+                error = float(np.sum((limited(rise_linear, out_max - out_az, sharpness) - rise) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, out_max, sharpness)
+        return best[1], best[2]
+
+    terms = cubic(rise)
+    out_max, sharpness = bend(terms)
+    headroom = out_max - out_az
+    if np.abs(rise[span]).max() >= headroom:
+        raise ModelError(f"OUT reaches its fitted limit {out_max:.4g} V within the window")
+    terms = cubic(np.where(span, unlimited(np.where(span, rise, 0.0), headroom, sharpness), rise))
+    out_max, sharpness = bend(terms)
+    return {"out_az": out_az, "gain": gain, "gain_rise": terms[0], "gain_rise2": terms[1],
+            "depth_low": depth_low, "depth_high": depth_high, "out_max": out_max, "sharpness": sharpness}
 
 
 def fit(op, ac, sweep_file, vdd):
     time, (node, out) = read(sweep_file, 2)
-    out_az, gain, out_max, sharpness = fit_static(node, out, op["v_az"])
+    static = fit_static(node, out, op["v_az"])
     c_gd = (ac["c_open"] - ac["c_held"]) / ac["gain_drain"]
     if c_gd < 0:
         raise ModelError(f"holding drain raised the node capacitance ({ac['c_held']:.4g} F against {ac['c_open']:.4g} F)")
     if not op["z_reset"] > 0:
         raise ModelError(f"reset impedance {op['z_reset']:.4g} Ohm is not positive")
-    return {
-        "v_az": op["v_az"], "out_az": out_az, "gain": gain, "gain_drain": ac["gain_drain"],
-        "c_node": ac["c_held"] - c_gd, "c_gd": c_gd, "out_max": out_max, "sharpness": sharpness,
+    return {"v_az": op["v_az"]} | static | {
+        "gain_drain": ac["gain_drain"], "c_node": ac["c_held"] - c_gd, "c_gd": c_gd,
         "g_reset": 1 / op["z_reset"], "v_on": vdd / 2, "v_floor": op["v_floor"],
     } | FIXED
 
@@ -291,6 +332,8 @@ def report(parameters, transistor_db, model_db, transistor_vpc, model_vpc):
         ("v_az_v", parameters["v_az"], ".5g"),
         ("out_az_v", parameters["out_az"], ".5g"),
         ("gain", parameters["gain"], ".5g"),
+        ("gain_rise_per_v", parameters["gain_rise"], ".5g"),
+        ("gain_rise2_per_v2", parameters["gain_rise2"], ".5g"),
         ("gain_drain", parameters["gain_drain"], ".5g"),
         ("c_node_pf", parameters["c_node"] * 1e12, ".5g"),
         ("c_gd_ff", parameters["c_gd"] * 1e15, ".5g"),

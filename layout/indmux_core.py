@@ -324,6 +324,11 @@ def channel(index):
     for name, x, y in (("in", 21.8, 15.4), ("sh", 23.14, 17.4), ("rst", 26.9, 17.4), ("row", 35.0, 2.70)):
         path("m2", [(x, y), (x, HEIGHT - BAND - 0.2)], 0.3)
         label(f"{name}{index}", "m2", *at(x, HEIGHT - BAND - 0.4))
+    # avss between the input and the shutter gate, tied to the top tie row. the shutter gate sits at avdd
+    # while it is on, and unshielded its 3.1 fF to the input over the 90 um run to the edge moved the
+    # integration node with every avdd step
+    path("m2", [(22.47, 18.2), (22.47, HEIGHT - BAND - 1.0)], 0.3)
+    stack(22.47, 30.5, 1, 2)
 
     # inner nets that the benches probe, named as in the extracted netlist
     # without labels these nets go unnamed in a layout that does not match its schematic
@@ -428,6 +433,17 @@ def band():
     via(*cascode.gate, 1, 2)
     wire("m2", [cascode.gate, (cascode.gate[0], HEIGHT - 0.2)], 0.3)
     label("pcasc", "m2", cascode.gate[0], HEIGHT - 0.4)
+
+    # power-down park of the cascode node, in the same n-well: source to the well's avdd tie,
+    # drain across on Metal3 to the cascode node's riser, gate from the pd_n pin
+    park = Mos("pmosHV", 0.5, 0.5, left + 3.0, BAND + 18.0)
+    park.pad("left")
+    wire("m1", [(left + 1.5, park.left[1]), park.left], 0.3)
+    park.pad("right", 3)
+    wire("m3", [park.right, (cascode.left[0], park.right[1])], 0.4)
+    via(*park.gate, 1, 2)
+    wire("m2", [park.gate, (park.gate[0], HEIGHT - 0.2)], 0.3)
+    label("pd_n", "m2", park.gate[0], HEIGHT - 0.4)
     return cascode.left
 
 

@@ -13,6 +13,13 @@ module indmux_channel(node, rst, row, out, avss);
     parameter real gain = 40.0 from (0:inf);
     parameter real gain_drain = 40.0 from (0:inf);
 
+    // the gain's change with the depth of the node below v_az, as a cubic in the depth held
+    // between depth_low and depth_high and continued straight beyond them
+    parameter real gain_rise = 0.0;
+    parameter real gain_rise2 = 0.0;
+    parameter real depth_low = -0.005 from (-inf:0];
+    parameter real depth_high = 0.04 from (0:inf);
+
     // integration capacitance: node to avss, and gate to drain multiplied by the stage
     parameter real c_node = 10.5e-12 from (0:inf);
     parameter real c_gd = 30e-15 from [0:inf);
@@ -36,13 +43,17 @@ module indmux_channel(node, rst, row, out, avss);
 
     parameter real g_leak = 1e-12 from (0:inf);
 
-    real step, rise_linear, headroom, rise, out_level, drain_step, g_switch, g_select, depth, clamp, charge;
+    real step, depth, held, rise_linear, headroom, rise, out_level, drain_step, g_switch, g_select, below, clamp, charge;
 
     analog begin
         step = V(node, avss) - v_az;
 
-        // out rises with the stage gain and bends smoothly into out_max, with the full gain at v_az
-        rise_linear = -gain * step;
+        // out rises with the stage gain, which changes along the depth as the cubic says, and bends
+        // smoothly into out_max, with the gain itself at v_az
+        depth = -step;
+        held = min(max(depth, depth_low), depth_high);
+        rise_linear = gain * (held + gain_rise * held * held + gain_rise2 * held * held * held)
+            + gain * (1 + 2 * gain_rise * held + 3 * gain_rise2 * held * held) * (depth - held);
         headroom = out_max - out_az;
         rise = rise_linear / pow(1 + pow(abs(rise_linear) / headroom, sharpness), 1 / sharpness);
         out_level = out_az + rise;
@@ -57,11 +68,11 @@ module indmux_channel(node, rst, row, out, avss);
         I(node, avss) <+ (g_switch + g_leak) * step;
 
         // clamp below v_floor, linear in depth once past the knee
-        depth = (v_floor - V(node, avss)) / v_soft;
-        if (depth > 40)
-            clamp = depth;
+        below = (v_floor - V(node, avss)) / v_soft;
+        if (below > 40)
+            clamp = below;
         else
-            clamp = ln(1 + exp(depth));
+            clamp = ln(1 + exp(below));
         I(node, avss) <+ -g_floor * v_soft * clamp;
 
         // only the selected channel drives out

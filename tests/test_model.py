@@ -11,19 +11,49 @@ from indmux import model  # noqa: E402
 import model_records  # noqa: E402
 
 
-def sweep(out_az=1.3, gain=40.0, out_max=3.0, sharpness=4.0, v_az=0.64):
+def sweep(out_az=1.3, gain=40.0, out_max=3.0, sharpness=4.0, v_az=0.64, gain_rise=0.0, gain_rise2=0.0):
     node = np.arange(v_az - 0.15, v_az + 0.005, 0.5e-3)
-    out = out_az + model.limited(-gain * (node - v_az), out_max - out_az, sharpness)
+    rise = model.expanded(v_az - node, gain, gain_rise, gain_rise2, -0.005, (0.75 + model.DEPTH_MARGIN) / gain)
+    out = out_az + model.limited(rise, out_max - out_az, sharpness)
     return node, out
 
 
 def test_static_fit_known_answer():
     node, out = sweep()
-    out_az, gain, out_max, sharpness = model.fit_static(node, out, 0.64)
-    assert out_az == pytest.approx(1.3, abs=2e-3)
-    assert gain == pytest.approx(40.0, rel=0.01)
-    assert out_max == pytest.approx(3.0, abs=0.02)
-    assert sharpness == pytest.approx(4.0, rel=0.1)
+    fitted = model.fit_static(node, out, 0.64)
+    assert fitted["out_az"] == pytest.approx(1.3, abs=2e-3)
+    assert fitted["gain"] == pytest.approx(40.0, rel=0.01)
+    assert fitted["out_max"] == pytest.approx(3.0, abs=0.02)
+    assert fitted["sharpness"] == pytest.approx(4.0, rel=0.1)
+    assert abs(fitted["gain_rise"]) < 0.3
+
+
+def test_static_fit_follows_a_gain_that_rises_with_depth():
+    # a gain that rises 3% over the 21 mV that the window spans at 40, with a gentle bend beyond
+    node, out = sweep(gain_rise=1.0, gain_rise2=-8.0, sharpness=8.0)
+    fitted = model.fit_static(node, out, 0.64)
+    assert fitted["gain"] == pytest.approx(40.0, rel=0.01)
+    depth = np.linspace(0.0, 0.75 / 40.0, 50)
+    truth = model.expanded(depth, 40.0, 1.0, -8.0, -0.005, fitted["depth_high"])
+    found = model.expanded(depth, fitted["gain"], fitted["gain_rise"], fitted["gain_rise2"],
+                           fitted["depth_low"], fitted["depth_high"])
+    assert np.abs(found - truth).max() < 1e-3
+
+
+def test_expansion_continues_straight_beyond_its_span():
+    rise = model.expanded([0.05, 0.06, 0.07], 40.0, 2.0, 5.0, -0.005, 0.04)
+    assert rise[2] - rise[1] == pytest.approx(rise[1] - rise[0], rel=1e-9)
+    edge = 40.0 * (1 + 2 * 2.0 * 0.04 + 3 * 5.0 * 0.04 ** 2)
+    assert (rise[1] - rise[0]) / 0.01 == pytest.approx(edge, rel=1e-9)
+
+
+def test_static_fit_of_a_short_sweep_fails():
+    node, out = sweep()
+    keep = node > 0.64 - 0.015
+    node = np.concatenate([node[keep], [0.5]])
+    out = np.concatenate([out[keep], [3.0]])
+    with pytest.raises(model.ModelError, match="does not reach"):
+        model.fit_static(node, out, 0.64)
 
 
 def test_limit_keeps_the_gain_at_the_auto_zeroed_level():

@@ -45,6 +45,8 @@ PARAMETERS = (
     ("v_az", "auto-zeroed node level v_az (V)", 1, ".4f"),
     ("out_az", "OUT at the auto-zeroed level out_az (V)", 1, ".4f"),
     ("gain", "gain, node to OUT (V/V)", 1, ".2f"),
+    ("gain_rise", "gain's rise with depth gain_rise (1/V)", 1, ".3f"),
+    ("gain_rise2", "gain's rise with depth, cubic term gain_rise2 (1/V^2)", 1, ".2f"),
     ("gain_drain", "gain, node to drain gain_drain (V/V)", 1, ".2f"),
     ("c_node", "node capacitance c_node (pF)", 1e12, ".3f"),
     ("c_gd", "gate-drain capacitance c_gd (fF)", 1e15, ".2f"),
