@@ -318,5 +318,7 @@ in the datasheet. F1 and F2 belong to the gain modes, which are not built yet.
        pairs only.
      - moderate
      - make oxide judges every terminal pair of every hv MOS against avdd and was run on the
-       present circuit. The pending row oxide_run was rewritten from that run.
-     - make oxide (doc/oxide.rst), and signoff/pending, where oxide_run stays open at 4.068 V.
+       present circuit. The load's cascode node, which floated to 4.09 V in power-down, is
+       held at avdd there by XMpark. The pending row oxide_run was rewritten from the run.
+     - make oxide (doc/oxide.rst), and signoff/pending, where oxide_run stays open at 4.065 V
+       (a lit deselected cathode's clamp for about 1.5 us after pd falls).

@@ -62,32 +62,32 @@ limits are the specification's.
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
 | gain, node to OUT (dB) | 24 to 40 | 28.49 | 28.65 | 28.08 | 28.22 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.103 | 1.013 | 0.05213 | 0.1853 |
-| recovery error at 100 pA (%) | at most 10 | 0.0002138 | 0.0009438 |  | 0.09 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006105 | 0.005661 | 0.006342 | 0.007204 |
-| wake-up to 1% with reset held (us) | at most 20 | 10.49 | 13.85 | 10.19 | 10.25 |
-| avdd current, active (uA) | at most 40 at tt | 14.04 |  |  |  |
-| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.0169 |  |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.1025 | 1.012 | 0.05152 | 0.1845 |
+| recovery error at 100 pA (%) | at most 10 | 0.000253 | 0.0009602 |  | 0.08996 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006088 | 0.005647 | 0.006347 | 0.007188 |
+| wake-up to 1% with reset held (us) | at most 20 | 10.5 | 13.85 | 10.19 | 10.26 |
+| avdd current, active (uA) | at most 40 at tt | 14.05 |  |  |  |
+| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.01702 |  |
 | whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.43 | 1.29 | 1.62 | 1.53 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.9179 |  |  |  |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.9169 |  |  |  |
 | reset loop phase margin (deg) | at least 60 | 92.38 | 92.35 | 92.43 | 92.42 |
 | bias start-up to 90% (us) | at most 10 | 2.86 | 2.315 | 5.281 | 3.63 |
 | start-up current once up (nA) | at most 10 | 0.0001682 | 0.0004017 | 0.06395 | 0.01354 |
-| model gain against the transistors (dB) | at most 1 | 0.0005 | 0.0005 | 0.0011 | 0.0008 |
+| model gain against the transistors (dB) | at most 1 | 0.0005 | 0.0004 | 0.0011 | 0.0008 |
 | sequencer bench failures | at most 0 | 0 |  |  |  |
 | sequencer unknown outputs after reset | at most 0 | 0 |  |  |  |
 | sequencer flow, routing and DRC violations | at most 0 | 0 |  |  |  |
 | sequencer flow, worst setup slack (ns) | at least 0 | 99.54 |  |  |  |
 | sequencer flow, worst hold slack (ns) | at least 0 | 0.1212 |  |  |  |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.002638 |  |  |  |
-| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 2.639 | 2.53 | 2.809 | 2.809 |
-| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.1908 | 0.164 | 0.2542 | 0.2286 |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.002641 |  |  |  |
+| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 2.639 | 2.531 | 2.809 | 2.809 |
+| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.1003 | 0.07943 | 0.1595 | 0.1326 |
 | lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.0307 | 0.001881 | 0.09472 | 0.0729 |
-| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007524 | 0.005618 | 0.01029 | 0.009437 |
-| model volts per charge against the transistors (%, project) | at most 2 | 1.3 | 0.815 | 2.33 | 1.93 |
-| avdd current in power-down, four cathodes at 1 uA (uA, project) | at most 1 at fast_hot |  |  | 0.01693 |  |
-| lowest cathode in power-down, four at 1 uA (V, project) | at least -0.05 | -0.003361 | -0.002792 | -0.004216 | -0.003669 |
-| circuit noise at the node, estimate from .noise (e rms, project) | at most 2000 | 1620 | 1654 | 1688 | 1560 |
+| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007519 | 0.005628 | 0.01031 | 0.009448 |
+| model volts per charge against the transistors (%, project) | at most 2 | 0.000547 | 0.000953 | 0.0189 | 0.00635 |
+| avdd current in power-down, four cathodes at 1 uA (uA, project) | at most 1 at fast_hot |  |  | 0.01706 |  |
+| lowest cathode in power-down, four at 1 uA (V, project) | at least -0.05 | -0.003363 | -0.002794 | -0.004217 | -0.00367 |
+| circuit noise at the node, estimate from .noise (e rms, project) | at most 2000 | 1620 | 1655 | 1689 | 1561 |
 <!-- figures end -->
 
 Rows marked project are the project's own, beyond the specification: volts per charge
@@ -107,10 +107,9 @@ the core's layout, which moves the model's gain and breaks the temperature track
 caught by bench drift at every corner, and a RESET count one clock short in the RTL, caught
 by bench logic.
 
-signoff/pending holds four rows, all of the project's own: psrr, missed at fast_hot and
-fast_warm, and model_vpq, missed at fast_hot, each with its best figure and what was tried;
-oxide_run, the list of hv devices whose terminal pairs exceed avdd in whole-circuit runs of
-the present circuit; and the kit's DRC deck, which misses a Metal1 spacing and part of
+signoff/pending holds two rows, both of the project's own: oxide_run, the list of hv devices
+whose terminal pairs exceed avdd in whole-circuit runs of the present circuit, with its best
+figure and what was tried; and the kit's DRC deck, which misses a Metal1 spacing and part of
 LU.b, so that tools/rules.py stands in for those rules. CI prints that list.
 
 ## Sign-off
@@ -118,11 +117,10 @@ LU.b, so that tools/rules.py stands in for those rules. CI prints that list.
 The project needs `signoff`, the sign-off command installed on the design machine (read
 `signoff help`). It runs the benches at the locked corners and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row
-listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI indmux_core ends in
-SIGNOFF PASS and indmux in SIGNOFF OPEN, because the project's rows psrr and model_vpq are
-missed at the fast corners and stand in signoff/pending. Every row of the specification is
-met. oxide_run and drc_deck are checks of the project's own that signoff does not run, and
-CI prints them.
+listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI both indmux_core and
+indmux end in SIGNOFF PASS: every row of the specification and every row of the project's
+own is met. oxide_run and drc_deck are checks of the project's own that signoff does not
+run, and CI prints them.
 
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
@@ -180,7 +178,7 @@ it runs and about how long that takes before the simulation starts. At the end i
 the applied and the recovered photocurrent of each channel and says that channel 0 is the calibration, whose slope sets volts
 per charge, so it recovers its applied 10 nA exactly. The figures (slope_N_v_per_ms,
 recovered_N_na, error_N_pct and error_pct) come before those lines. Bench scan at tt in CI's run
-of the commit that brought the quieter bias printed:
+of the commit that brought the shield beside the input pins printed:
 
 ```
 channel 0 is the calibration: its slope sets volts per charge, so it recovers its applied current exactly
@@ -213,8 +211,8 @@ and on the gate netlist. Other targets:
 CI (.ci/run) installs make with apt-get and runs `make setup`, which installs the rest as
 above, and expects the design tools on the machine. It then runs `make test` and `make
 rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. On
-a clean clone with an empty HOME it took 551 s of wall time on 8 cores, most of it in the
-sign-off of indmux (457 s for the rows and 49 s for its two planted faults).
+a clean clone with an empty HOME it took 631 s of wall time on 8 cores, most of it in the
+sign-off of indmux (504 s for the rows and 69 s for its two planted faults).
 
 ## Simulation notes
 
