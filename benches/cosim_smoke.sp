@@ -22,9 +22,11 @@ xbuf_pd pd pd_src dvdd 0 sg13g2_buf_1
 xbuf_sel0 sel0 low_src dvdd 0 sg13g2_buf_1
 xbuf_sel1 sel1 low_src dvdd 0 sg13g2_buf_1
 xbuf_start start start_src dvdd 0 sg13g2_buf_1
+xbuf_gain0 gain0 low_src dvdd 0 sg13g2_buf_1
+xbuf_gain1 gain1 low_src dvdd 0 sg13g2_buf_1
 
-xseq clk rst_n pd sel0 sel1 start busy bias_pd rst0 rst1 rst2 rst3 sh0 sh1 sh2 sh3
-+ row0 row1 row2 row3 dvdd 0 indmux_seq_cosim
+xseq clk rst_n pd sel0 sel1 start gain0 gain1 busy bias_pd rst0 rst1 rst2 rst3 sh0 sh1 sh2 sh3
++ row0 row1 row2 row3 mode_low mode_mid dvdd 0 indmux_seq_cosim
 
 * expected levels (1 = dvdd), clock edges at 0.5 us + n us; start reaches the state
 * register through its synchroniser at the edge at 47.5 us

@@ -11,6 +11,12 @@ vlow low_in 0 0
 vrst rst_in 0 {vdd_d}
 xhigh high high_in dvdd 0 sg13g2_buf_1
 xlow low low_in dvdd 0 sg13g2_buf_1
+* gain mode, 0 low, 1 the default, 2 high (signoff sim --at mode=0)
+.param mode = 1
+vmlow mlow_in 0 {mode == 0 ? vdd_d : 0}
+vmmid mmid_in 0 {mode == 1 ? vdd_d : 0}
+xmlow mlow mlow_in dvdd 0 sg13g2_buf_1
+xmmid mmid mmid_in dvdd 0 sg13g2_buf_1
 xrst rst0 rst_in dvdd 0 sg13g2_buf_1
 
 * node forced only for the small-signal run
@@ -26,7 +32,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low mlow mmid dvdd avdd 0 indmux_afe
 cload out 0 10p
 
 .control

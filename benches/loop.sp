@@ -9,6 +9,12 @@ vhigh high_in 0 {vdd_d}
 vlow low_in 0 0
 xhigh high high_in dvdd 0 sg13g2_buf_1
 xlow low low_in dvdd 0 sg13g2_buf_1
+* gain mode, 0 low, 1 the default, 2 high (signoff sim --at mode=0)
+.param mode = 1
+vmlow mlow_in 0 {mode == 0 ? vdd_d : 0}
+vmmid mmid_in 0 {mode == 1 ? vdd_d : 0}
+xmlow mlow mlow_in dvdd 0 sg13g2_buf_1
+xmmid mmid mmid_in dvdd 0 sg13g2_buf_1
 
 xpd0 in0 0 photodiode
 * deselected inputs lit and held at their clamp: a dark one floats at femtoamperes,
@@ -21,7 +27,7 @@ xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
 * the real reset switch stays open; a copy of it closes the loop through the break
-xdut in0 in1 in2 in3 out drain low low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+xdut in0 in1 in2 in3 out drain low low low low high high high high high low low low low mlow mmid dvdd avdd 0 indmux_afe
 cload out 0 10p
 .nodeset v(in0)=0.64 v(return)=0.64 v(drain)=0.64 v(in1)=0.45 v(in2)=0.45 v(in3)=0.45 v(xdut.vclamp)=0.61 v(xdut.pbias)=2.22 v(xdut.pcasc)=1.86 v(xdut.xbias.nbias)=0.56
 vclose close 0 {vdd}

@@ -24,7 +24,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out clk rst_n low low low low busy dvdd avdd 0 indmux
+xdut in0 in1 in2 in3 out clk rst_n low low low low low low busy dvdd avdd 0 indmux
 cload out 0 10p
 
 * expected: OFF until the edge at 2.5 us, WAKE with every shutter off to 10.5 us, INTEGRATE

@@ -9,6 +9,12 @@ vhigh high_in 0 {vdd_d}
 vlow low_in 0 0
 xhigh high high_in dvdd 0 sg13g2_buf_1
 xlow low low_in dvdd 0 sg13g2_buf_1
+* gain mode, 0 low, 1 the default, 2 high (signoff sim --at mode=0)
+.param mode = 1
+vmlow mlow_in 0 {mode == 0 ? vdd_d : 0}
+vmmid mmid_in 0 {mode == 1 ? vdd_d : 0}
+xmlow mlow mlow_in dvdd 0 sg13g2_buf_1
+xmmid mmid mmid_in dvdd 0 sg13g2_buf_1
 
 * reset and row of each channel through kit buffers, channel 0 first
 vrst0 rst0_in 0 {vdd_d}
@@ -48,7 +54,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out drain rst0 rst1 rst2 rst3 high high high high row0 row1 row2 row3 low dvdd avdd 0 indmux_afe
+xdut in0 in1 in2 in3 out drain rst0 rst1 rst2 rst3 high high high high row0 row1 row2 row3 low mlow mmid dvdd avdd 0 indmux_afe
 cload out 0 10p
 
 .control

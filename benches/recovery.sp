@@ -10,6 +10,12 @@ vhigh high_in 0 {vdd_d}
 vlow low_in 0 0
 xhigh high high_in dvdd 0 sg13g2_buf_1
 xlow low low_in dvdd 0 sg13g2_buf_1
+* gain mode, 0 low, 1 the default, 2 high (signoff sim --at mode=0)
+.param mode = 1
+vmlow mlow_in 0 {mode == 0 ? vdd_d : 0}
+vmmid mmid_in 0 {mode == 1 ? vdd_d : 0}
+xmlow mlow mlow_in dvdd 0 sg13g2_buf_1
+xmmid mmid mmid_in dvdd 0 sg13g2_buf_1
 
 * reset released at 20 us
 vrst rst_in 0 pwl(0 {vdd_d} 20u {vdd_d} 20.002u 0)
@@ -26,7 +32,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low mlow mmid dvdd avdd 0 indmux_afe
 cload out 0 10p
 
 * each run lasts about 0.55 pC over its current, enough for 24 dB with margin

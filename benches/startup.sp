@@ -72,7 +72,12 @@ else
     meas tran t_up when iload=level_final rise=last from=$&t_release to=200u
     meas tran load_peak max iload from=$&t_release to=200u
     meas tran t_peak max_at iload from=$&t_release to=200u
-    meas tran load_dip min iload from=$&t_peak to=200u
+    * a current that peaks at the end of the run has no dip after it
+    if t_peak > 199.9e-6
+      let load_dip = load_peak
+    else
+      meas tran load_dip min iload from=$&t_peak to=200u
+    end
     let ramp_us = 1e6*(t_ramp - 100u)
     if ramp_us < 0
       let ramp_us = 0

@@ -45,7 +45,7 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out clk rst_n pd low low start busy dvdd avdd 0 indmux_cosim
+xdut in0 in1 in2 in3 out clk rst_n pd low low start low low busy dvdd avdd 0 indmux_cosim
 cload out 0 10p
 
 .control

@@ -6,7 +6,7 @@
 .include indmux_ls.spice
 
 .subckt indmux_afe in0 in1 in2 in3 out drain rst0 rst1 rst2 rst3 sh0 sh1 sh2 sh3 row0 row1 row2 row3 bias_pd
-+ dvdd avdd avss
++ mode_low mode_mid dvdd avdd avss
 * level shifters
 * the pd shifter takes the complement, so that its power-up keeper, which holds out low
 * while dvdd is absent, leaves the bias powered down rather than running
@@ -24,13 +24,16 @@ Xlsw0 row0 row0_h row0_hn dvdd avdd avss indmux_ls
 Xlsw1 row1 row1_h row1_hn dvdd avdd avss indmux_ls
 Xlsw2 row2 row2_h row2_hn dvdd avdd avss indmux_ls
 Xlsw3 row3 row3_h row3_hn dvdd avdd avss indmux_ls
+Xlsml mode_low mode_low_h mode_low_hn dvdd avdd avss indmux_ls
+Xlsmm mode_mid mode_mid_h mode_mid_hn dvdd avdd avss indmux_ls
 
 * bias
 Xbias pd pd_n pbias pcasc ncasc pfollow vclamp avdd avss indmux_bias
 
 * core
 Xcore in0 in1 in2 in3 drain pbias pcasc ncasc rst0_h rst1_h rst2_h rst3_h
-+ sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp pd pd_n avdd avss indmux_core
++ sh0_h sh1_h sh2_h sh3_h row0_h row1_h row2_h row3_h vclamp pd pd_n
++ mode_low_h mode_mid_h mode_low_hn mode_mid_hn avdd avss indmux_core
 
 * drain held at avss in power-down
 * every reset switch is closed in power-down, so this also holds each integration node near

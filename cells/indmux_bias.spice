@@ -72,14 +72,16 @@ xmp4 pcasc pcasc pcascr avdd sg13_hv_pmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68
 xrp4 pcascr avdd avss rhigh w=0.5u l=384u
 
 * input cascode bias
-* a diode at the core cascode's density on six bias resistors: the input device's drain then
-* sits about 0.15 V (at tt, proportional to absolute temperature) above its degenerated source
+* a diode at the core cascode's density on eight bias resistors: the input device's drain then
+* sits about 0.22 V (at tt, proportional to absolute temperature) above its degenerated source.
+* on six it sat 0.11 V above, at the edge of saturation, and its r_o halved the drain's output
+* resistance, which the ratio of the gain modes reads.
 * its pmos is cascoded too, because the input device's current follows its drain level
 xmp6 ncascp pbias punit6 avdd sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrp6 punit6 avdd avss rhigh w=0.5u l=192u
 xmp6c ncasc pcasc ncascp avdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmn6 ncasc ncasc nlift avss sg13_hv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xrlift nlift liftoff avss rhigh w=0.5u l=216u
+xmn6 ncasc ncasc nlift avss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrlift nlift liftoff avss rhigh w=0.5u l=288u
 * cut in power-down, where ncasc is held at avdd
 xpdl liftoff pd_n avss avss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

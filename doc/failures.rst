@@ -444,3 +444,48 @@ cause. The DC sweep of the same bench shows the cause: the gain from the node to
 from 25.34 at v_az to 26.02 at 20 mV below it and 26.26 at 35 mV. The model now carries a
 gain that changes along the depth as a cubic, fitted to the sweep over the window's depths,
 and reads 0.019% at fast_hot (``signoff sim``, extracted core).
+
+Mode ratio held down by the input side's output resistance
+----------------------------------------------------------
+
+With R_L split into segments of 550 um and the input cascode bias as it was, the AC gain at
+the auto-zeroed point gave ratios of 1.940 and 1.902 between adjacent modes at tt and 1.914
+and 1.872 at fast_hot against the segments' 2 (hand runs of copies of bench gain on the
+schematic core). The drain's output resistance on the input side was 104 MOhm at tt and 43
+MOhm at fast_hot, only 28 and 19 times the default mode's R_L, because the input device's
+drain sat 0.11 V above its degenerated source, at the edge of saturation. The ncasc diode's
+lift from six to eight bias resistors, the diode at 5/4 um and the input cascode at 40/4 um
+in two fingers, both at the same density, put it 0.22 V above and raised the input side to
+2.6 GOhm at tt and 0.8 GOhm at fast_hot. The ratios then read 2.015 and 2.005 at tt and
+2.020 and 2.007 at slow_cold, now above 2, because each mode's R_L draws v_az / R_L from the
+drain and the input device's current fell with it. The mode units (an eighth of a unit in the
+default mode, three eighths in the low-gain mode) hold that current, and the ratios read
+1.999 and 1.997 at tt and 1.994 and 1.991 at fast_hot (same hand runs).
+
+Volts per charge read through the release transient
+---------------------------------------------------
+
+Bench modes first took each mode's dark run as a slope fitted over the lit window, as bench
+recovery does, and read the ratio of the high-gain to the default mode at 2.016 at tt and
+2.036 at fast_hot (``signoff sim --schematic``). After the release of reset OUT rises about
+5 mV within a few microseconds in the high-gain mode, in the dark and lit runs alike, and the
+line fitted to the dark run over the 110 us window did not take it out. The bench now takes
+off the dark run's rise between the lit window's two times, as a host subtracts a dark frame
+read at the same instants, and reads 2.001 and 1.998 from the same runs. Bench model uses
+the same subtraction, and fits the gain within 80 mV of OUT where 3 mV of the node would
+bend OUT, and its high-gain mode at fast_hot went from 2.18% to 1.07% (``signoff sim
+--schematic``).
+
+Supply step after the default gain rose
+---------------------------------------
+
+With the default mode at 31.8 to 32.1 dB, bench psrr reads 0.263% at fast_hot and 0.218% at
+fast_warm against the project's 0.2%, and the high-gain mode 0.28 to 0.56% at every corner
+(``signoff run``, extracted core). The shift is about 47 uV at the node at fast_hot, as at 28
+dB, and OUT carries it times the gain. Copies of the deck at fast_hot with one gate held at a
+fixed 3.6 V rather than the level shifter's avdd read 0.121% for the shutter of channel 0 and
+0.116% for its row-select device: the two gates that sit at avdd while the channel
+integrates carry the step in about equal parts. Decoupling pbias to avdd removed the 46 mV
+jump but not the shift, and a row-select device two and four times wider gave 0.191% and
+0.156%, which leaves the shutter's part. Neither was kept, and both rows stand in
+signoff/pending; a gate rail for those shifters that does not follow avdd is the next step.

@@ -1,8 +1,8 @@
 Core layout
 ===========
 
-The core (indmux_core: the four channels, the input cascode, the cascode load, the
-degeneration resistor and the gain resistor) is drawn
+The core (indmux_core: the four channels, the input cascode, the cascode load with its mode
+units, the degeneration resistor and the gain resistor's segments with their switches) is drawn
 by layout/indmux_core.py, a klayout.db script that places the kit's PCells one at a time
 and draws its own wires. ``make layout`` writes build/gds/indmux_core.gds, which is never
 committed. The core measures 250.8 x 152.6 um (37,783 um2). Every other block is simulated
@@ -22,17 +22,26 @@ orientation. Channel i owns the top unit of column i and the bottom unit of colu
 the two units of a channel lie on a diagonal and the array is common-centroid. Each input
 drain steps up to a Metal5 bus (mid), and the select devices' four fingers join below them
 on a Metal5 bus (tail). Both buses cross the node spines from above, clear of the shields'
-gaps. The input cascode sits in the band just left of the middle, drawn like an input device
-with dummies. Under the top row of column 0 a row of rhigh devices of one width (0.5 um)
-holds the gain resistor as one PCell with 15 stripes of 51.3 um, the 0.5 x 18 um
-degeneration resistor beside it, and a 52 um dummy at each end. Drawing the gain resistor as
-one device rather than straight segments in series leaves no joint between resistor
-instances (doc/failures.rst).
+gaps. The input cascode (40/4 um in two fingers, with a 20/4 um dummy on each side) no longer
+fits the band, and sits under the top unit of column 1 between its own ties, under thick
+oxide. Its drain drops on Metal3 to the drain bus and its sources to the mid bus.
+
+Under the top row of columns 0 and 1 a row of rhigh devices of one width (0.5 um) holds the
+gain resistor's four segments, each one PCell of ten 54.39 um stripes with both heads at the
+bottom, in the order third, first, second, fourth, with the 0.5 x 18 um degeneration
+resistor beside them and a 55 um dummy at each end. The kit's model counts each segment
+549.996 um long, and Magic reads 554.52 um, 0.82% longer and within the 1% of LVS; the four
+are drawn alike, so their ratio does not depend on that reading. Drawing each segment as one
+device rather than straight stripes in series leaves no joint inside a segment
+(doc/failures.rst). The three mode switches (10/0.6 um, the low-gain and default-mode
+switches and the dummy that is always on) stand alike in one row in the band slot of column
+0, below the resistor row, with their sources on a tie strip joined to the bottom tie row.
+Their gates come up from the mode_low and mode_mid pins, and the dummy's from the avdd bus.
 
 The power-down switch (1 x 1 um) sits in the tie ring below the clamp. Its drain joins the
 cathode's Metal1 between the clamp and the shutter, and its source goes down to the ring. Its
 gate rises on Metal3 to the pd bus, which runs on Metal4 along the band 1.5 um above the
-vclamp bus and reaches the top edge on Metal2 in column 1.
+vclamp bus and reaches the top edge on Metal2 in column 1, at 37.3 um from its left edge.
 
 The load's cascode device stays in the band, in the n-well strip of column 2, and its source
 rises on Metal3 to the four current-source units under the top units of columns 2 and 3. The
@@ -46,7 +55,14 @@ both heads at the left end. The minus heads share a Metal2 bar to avdd, and each
 reaches its own unit's source through a Metal4 leg at the left end and a Metal3 track above
 the row.
 
-The kit counts the bend so that each resistor is 192.0 um long, and Magic reads 192.96 um,
+The two mode units (pmosHV 1/16 and 2/16 um, an eighth and a quarter of a unit) stand in a
+second row above units 1 and 2, in the same n-well and orientation, and their resistors (rhigh
+0.5 um wide, eight stripes of 95.41 um and four of 95.49 um) lie below the unit resistors,
+heads on the left, bent like them. Their three PMOS switches (2/0.5 um) sit in the n-well
+strip of column 2 above XMpark, the park of the cascode node in power-down, with their drains
+on the cascode riser and their gates from the mode_low_n and mode_mid_n pins.
+
+The kit counts the bend so that each unit resistor is 192.0 um long, and Magic reads 192.96 um,
 0.5% longer and within the 1% of LVS. Magic counts 2 w + ps for a bend, more than the kit, so
 with four stripes of 1 um the two lengths would lie 1.5% apart and no stripe length would
 satisfy both.
@@ -80,7 +96,8 @@ Checks
 The figures of this section and the next come from ``signoff run signoff/indmux_core.toml``,
 ``make rules`` and ``signoff extract signoff/indmux_core.toml`` on the GDS that the present
 script draws. The sign-off finds no DRC error in the kit's deck and matches the layout to the
-schematic (LVS), and the gain row on the extracted core holds at every corner.
+schematic (LVS, 74 devices and 29 ports), and the gain row on the extracted core holds at
+every corner in the default mode.
 
 .. list-table::
    :header-rows: 1
@@ -89,25 +106,24 @@ schematic (LVS), and the gain row on the extracted core holds at every corner.
      - Gain, node to OUT (dB)
      - With the degeneration strap planted (dB)
    * - tt
-     - 27.01
-     - 37.16
+     - 32.00
+     - 48.36
    * - slow_cold
-     - 26.56
-     - 35.72
+     - 32.05
+     - 48.74
    * - fast_hot
-     - 27.08
-     - 34.28
+     - 31.80
+     - 38.15
    * - fast_warm
-     - 27.20
-     - 36.42
+     - 31.88
+     - 40.56
 
-The capacitor unit wired to another channel's node is caught by LVS. The strap that
-bypasses the degeneration resistor is not caught, because the gain it gives stays inside the
-row's 24 to 40 dB at every corner, so the run ends in SIGNOFF FAIL.
+The capacitor unit wired to another channel's node is caught by LVS, and the strap that
+bypasses the degeneration resistor by the gain row at tt, slow_cold and fast_warm.
 
 The project's own rule script (``make rules``, run in CI) measures LU.b and the wide-metal
 spacing rules on the built GDS. It finds no violation, and the farthest N+ point outside an
-n-well lies 6.55 um from a substrate tie.
+n-well lies 10.9 um from a substrate tie, at the input cascode.
 
 Node coupling
 -------------
@@ -126,7 +142,13 @@ the plan is 4 fF for each pair.
    * - node0 to node3, node1 to node2
      - 0.125
    * - node0, node1, node2, node3 to drain
-     - 0.168, 0.160, 0.160, 0.159
+     - 0.168, 0.219, 0.160, 0.159
+   * - mode_low, mode_mid to node0
+     - 0.042, 0.037
+   * - mode_low_n, mode_mid_n to node2
+     - 0.0095, 0.0081
+   * - tap1 and tap4 to node0 (tap2 and tap3 to no node)
+     - 0.0068
    * - any input pin to another channel's node
      - none extracted
 

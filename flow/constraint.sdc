@@ -11,7 +11,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports
-set synchronous_inputs [get_ports {sel[*] start}]
+set synchronous_inputs [get_ports {sel[*] gain[*] start}]
 set asynchronous_inputs [get_ports {rst_n pd}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .recovery import WINDOW, dark_slope, lit_slope
+from .modes import net_slope
+from .recovery import WINDOW
 from .traces import TraceError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,8 +23,11 @@ FIXED = {"v_width": 0.05, "g_out": 1e-3, "g_floor": 1e-6, "v_soft": 0.025, "g_le
 PHOTOCURRENT = 1e-9
 RELEASE = 20e-6
 SWEEP_DEPTH = 0.15
-SWEEP_STEP = 0.5e-3
+SWEEP_STEP = 0.25e-3
+# the gain is the slope of a quadratic within this much of v_az, or within GAIN_SWING of OUT
+# where the gain is high enough that OUT would bend within GAIN_SPAN
 GAIN_SPAN = 3e-3
+GAIN_SWING = 0.08
 # the cubic of the gain along the depth is fitted up to the window's top and this much beyond it
 DEPTH_MARGIN = 0.1
 
@@ -39,13 +43,27 @@ def environment():
         raise ModelError(f"{', '.join(missing)} not set: the model bench runs under signoff")
     if not os.environ.get("PDK_ROOT"):
         raise ModelError("PDK_ROOT is not set, so the kit cannot be found")
-    return {name: os.environ[name] for name in names} | {"PDK_ROOT": os.environ["PDK_ROOT"]}
+    mode = os.environ.get("SIGNOFF_MODE", "1")
+    try:
+        mode = int(float(mode))
+    except ValueError:
+        raise ModelError(f"SIGNOFF_MODE {mode!r} is not a gain mode") from None
+    if mode not in (0, 1, 2):
+        raise ModelError(f"SIGNOFF_MODE {mode} is not a gain mode (0, 1 or 2)")
+    return {name: os.environ[name] for name in names} | {"PDK_ROOT": os.environ["PDK_ROOT"], "mode": mode}
 
 
 def afe_text():
     """The front end without its includes, since the run's netlist already holds its blocks."""
     lines = (ROOT / "cells/indmux_afe.spice").read_text().splitlines()
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def mode_sources(env):
+    """The gain-mode pins of the front end for the run's mode (0 low, 1 the default, 2 high)."""
+    mode = env["mode"]
+    return (f"vmlow mlow_in 0 {{vdd_d * {int(mode == 0)}}}\nvmmid mmid_in 0 {{vdd_d * {int(mode == 1)}}}\n"
+            "xmlow mlow mlow_in dvdd 0 sg13g2_buf_1\nxmmid mmid mmid_in dvdd 0 sg13g2_buf_1")
 
 
 def transistor_circuit(env, in0_lines, reset_source):
@@ -75,7 +93,8 @@ xpd1 in1 0 photodiode
 xpd2 in2 0 photodiode
 xpd3 in3 0 photodiode
 
-xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low dvdd avdd 0 indmux_afe
+{mode_sources(env)}
+xdut in0 in1 in2 in3 out drain rst0 low low low high high high high high low low low low mlow mmid dvdd avdd 0 indmux_afe
 cload out 0 10p
 """
 
@@ -173,7 +192,7 @@ def transistor_transient(env, folder):
 .options abstol=1e-15
 .control
 save v(out) v(rst0)
-tran 0.5u 480u 0 0.5u
+tran 0.5u 720u 0 0.5u
 wrdata transistors_{name}.txt v(out) v(rst0)
 .endc
 .end
@@ -184,10 +203,8 @@ wrdata transistors_{name}.txt v(out) v(rst0)
 
 
 def dark_subtracted(lit, dark):
-    """Volts per nC at 1 nA less the dark run's slope, as bench recovery calibrates."""
-    slope, start, stop = lit_slope(lit[0], *lit[1])
-    dark_value = dark_slope(dark[0], *dark[1], (start, stop))[0]
-    return (slope - dark_value) / PHOTOCURRENT * 1e-9
+    """Volts per nC at 1 nA, the dark run's rise between the window's two times taken off (bench modes)."""
+    return net_slope(lit, dark) / PHOTOCURRENT * 1e-9
 
 
 # fit
@@ -215,16 +232,21 @@ def expanded(depth, gain, gain_rise, gain_rise2, depth_low, depth_high):
 
 def fit_static(node, out, v_az):
     """{out_az, gain, gain_rise, gain_rise2, depth_low, depth_high, out_max, sharpness} from the swept node
-    and OUT, reset open. The gain and out_az come from a quadratic within GAIN_SPAN of v_az, the cubic's
+    and OUT, reset open. The gain and out_az come from a quadratic within GAIN_SPAN of v_az (or GAIN_SWING of OUT), the cubic's
     terms from the depths that the recovery window and DEPTH_MARGIN span, and the bend from the whole
     sweep. The cubic is fitted twice, the second time to the rise with the first bend taken out."""
     node, out = np.asarray(node, float), np.asarray(out, float)
     step = node - v_az
-    near = np.abs(step) <= GAIN_SPAN
-    if near.sum() < 5:
-        raise ModelError("the sweep has too few points near the auto-zeroed level")
-    curve = np.polyfit(step[near], out[near], 2)
-    gain, out_az = -curve[1], curve[2]
+    span = GAIN_SPAN
+    for _ in range(2):
+        near = np.abs(step) <= span
+        if near.sum() < 5:
+            raise ModelError("the sweep has too few points near the auto-zeroed level")
+        curve = np.polyfit(step[near], out[near], 2)
+        gain, out_az = -curve[1], curve[2]
+        if not gain > 0:
+            break
+        span = min(GAIN_SPAN, max(GAIN_SWING / gain, 2.5 * SWEEP_STEP))
     if not gain > 1:
         raise ModelError(f"fitted gain {gain:.4g} is not an amplifier's")
     top = float(out.max())
@@ -313,7 +335,7 @@ def model_volts_per_nc(parameters, folder, temp):
     for name, current in (("1n", PHOTOCURRENT), ("dark", 0.0)):
         body = (f"vrst rst 0 pwl(0 {vdd:.6g} {RELEASE:.6g} {vdd:.6g} {RELEASE + 2e-9:.9g} 0)\n"
                 f"iphoto node 0 dc {current:.6g}\nxpd0 node 0 photodiode")
-        control = f"tran 0.5u 480u 0 0.5u\nwrdata model_{name}.txt v(out) v(rst)"
+        control = f"tran 0.5u 720u 0 0.5u\nwrdata model_{name}.txt v(out) v(rst)"
         deck = model_deck(parameters, f"model check: the model integrating {name}", body, control, temp)
         run(folder, f"model_{name}", deck)
         traces[name] = read(Path(folder) / f"model_{name}.txt", 2)

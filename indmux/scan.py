@@ -10,6 +10,19 @@ from .recovery import WINDOW
 from .traces import TraceError, falling_crossing, read, window_slope
 
 CURRENTS = (10e-9, 5e-9, 2.5e-9, 7.5e-9)
+# bench scan drives the currents scaled by the gain mode, so that every window keeps its length
+SCALES = {0: 2.0, 1: 1.0, 2: 0.5}
+
+
+def scale(text):
+    """The current scale of a gain mode, from SIGNOFF_MODE's text (unset is the default mode)."""
+    try:
+        mode = int(float(text)) if text else 1
+    except ValueError:
+        raise TraceError(f"SIGNOFF_MODE {text!r} names no gain mode") from None
+    if mode not in SCALES:
+        raise TraceError(f"SIGNOFF_MODE {mode} names no gain mode (0, 1 or 2)")
+    return SCALES[mode]
 
 
 def releases(time, busy):
@@ -51,13 +64,14 @@ def main():
     try:
         time, (out, busy) = read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "out_scan.txt", 2)
         measured = slopes(time, out, busy, len(CURRENTS))
+        currents = [current * scale(os.environ.get("SIGNOFF_MODE", "")) for current in CURRENTS]
     except TraceError as error:
         print(f"scan: {error}", file=sys.stderr)
         return 1
     errors = ratio_errors_pct(measured)
-    recovered = [CURRENTS[0] * slope / measured[0] for slope in measured]
+    recovered = [currents[0] * slope / measured[0] for slope in measured]
     print("channel 0 is the calibration: its slope sets volts per charge, so it recovers its applied current exactly")
-    for channel, (current, value) in enumerate(zip(CURRENTS, recovered)):
+    for channel, (current, value) in enumerate(zip(currents, recovered)):
         print(f"channel {channel}: applied {current * 1e9:g} nA, recovered {value * 1e9:.4g} nA")
     for channel, (slope, value) in enumerate(zip(measured, recovered)):
         print(f"slope_{channel}_v_per_ms = {slope * 1e-3:.5g}")

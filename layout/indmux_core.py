@@ -418,8 +418,8 @@ def band():
     label("mid", "m5", WIDTH / 2, BAND + MID_BUS)
     label("tail", "m5", WIDTH / 2, BAND + TAIL_BUS)
 
-    # pd pin
-    x = PITCH + 47.0
+    # pd pin, left of the input cascode
+    x = PITCH + 37.3
     via(x, BAND + PD_BUS, 2, 4)
     wire("m2", [(x, BAND + PD_BUS), (x, HEIGHT - 0.2)], 0.3)
     label("pd", "m2", x, HEIGHT - 0.4)
@@ -447,7 +447,37 @@ def band():
     return cascode.left
 
 
-def load(cascode):
+def mode_switches(cascode):
+    # switches of the mode units, in the n-well strip above the park device
+    left = 2 * PITCH
+    y = BAND + 22.7
+    swb, swa1, swa2 = (Mos("pmosHV", 2, 0.5, left + x, y) for x in (4.3, 6.2, 8.1))
+
+    # drains on the cascode node, joined below the pads and onto the riser
+    for device, side in ((swb, "right"), (swa1, "left"), (swa1, "right"), (swa2, "left")):
+        device.pad(side)
+    swa2.pad("right", 3)
+    wire("m3", [swa2.right, (cascode[0], swa2.right[1])], 0.4)
+    join = (swb.right[0] + swa1.left[0]) / 2
+    wire("m1", [swb.right, swa1.left], 0.38)
+    wire("m1", [(join, y - 0.6), (join, y - 1.4), (swa2.right[0], y - 1.4), swa2.right], 0.3)
+
+    # sources up on Metal3 to the mode units
+    swb.pad("left", 3)
+    wire("m1", [swa1.right, swa2.left], 0.38)
+    compa = ((swa1.right[0] + swa2.left[0]) / 2, y - 0.6)
+    via(*compa, 1, 3)
+
+    # gates to the top edge
+    wire("m1", [swb.gate, swa1.gate], 0.3)
+    for device, name in ((swa1, "mode_low_n"), (swa2, "mode_mid_n")):
+        via(*device.gate, 1, 2)
+        wire("m2", [device.gate, (device.gate[0], HEIGHT - 0.2)], 0.3)
+        label(name, "m2", device.gate[0], HEIGHT - 0.4)
+    return compa, swb.left
+
+
+def load(cascode, compa, compb):
     # current-source units under the top capacitors of columns 2 and 3, a dummy at each end
     left = 2 * PITCH
     pitch, length, width = 17.4, 16, 8
@@ -456,8 +486,10 @@ def load(cascode):
     bar = TOP_ROW + 0.6
     tie = y + width + 1.3
     end = row + 5 * pitch + length + 0.68
-    rect("nwell", row - 1.7, y - 0.62, end + 0.7, tie + 1.3)
-    rect("thickox", row - 2.2, BAND + BAND_HEIGHT, end + 1.2, tie + 1.6)
+    upper = TOP_ROW + 16.6
+    well = upper + 3.2
+    rect("nwell", row - 1.7, y - 0.62, end + 0.7, well)
+    rect("thickox", row - 2.2, BAND + BAND_HEIGHT, end + 1.2, well + 0.3)
     tap_line(row - 1.0, tie, end, tie + 0.6, implant=False)
 
     units = []
@@ -483,18 +515,34 @@ def load(cascode):
     wire("m2", [gate, (gate[0], HEIGHT - 0.2)], 0.3)
     label("pbias", "m2", gate[0], HEIGHT - 0.4)
 
-    # unit resistors, two stripes each, heads on the left
-    # each stripe is 95.39 um, so the kit's length with its bend is 192 um and Magic's
+    # mode units above the tracks, gates level, the quarter unit's gate on the pbias line
+    eighth = Mos("pmosHV", 1, length, row + pitch, upper + 1.0)
+    quarter = Mos("pmosHV", 2, length, row + 2 * pitch, upper)
+    wire("m1", [eighth.gate, quarter.gate], 0.3)
+    via(*quarter.gate, 1, 2)
+
+    # their drains down to the switches on Metal4, clear of the legs
+    for unit, switch, lane in ((eighth, compa, TOP_ROW + 12.0), (quarter, compb, TOP_ROW + 11.4)):
+        unit.pad("right", 4)
+        wire("m4", [unit.right, (unit.right[0], lane), (switch[0], lane)], 0.3)
+        via(switch[0], lane, 3, 4)
+        wire("m3", [switch, (switch[0], lane)], 0.3)
+
+    # unit resistors, heads on the left: the two mode resistors, a dummy, the four units, a dummy
+    # each unit stripe is 95.39 um, so the kit's length with its bend is 192 um and Magic's
     # (which counts 2 w + ps for the bend) 0.5% more. four stripes would put the two 1.5% apart.
+    # the mode resistors (0.5 um wide, 768 and 384 um) take eight and four stripes of about the
+    # same length, which Magic reads 0.5% and 0.4% longer.
     stripe = 95.39
     head = left + 16.9
     origin = head + 0.28
-    bottom = TOP_ROW + 16.4
-    # tops of the dummy, the four units and the dummy, 1 um apart
+    bottom = TOP_ROW + 21.4
+    # tops 1 um apart
     tops, top = [], bottom
-    for size in (1.0, 2.18, 2.18, 2.18, 2.18, 1.0):
+    for size in (5.26, 2.54, 1.0, 2.18, 2.18, 2.18, 2.18, 1.0):
         tops.append(top + size)
         top += size + 1.0
+    mode_tops, tops = tops[:2], tops[2:]
     for top in (tops[0], tops[-1]):
         place("rhigh", {"w": "1u", "l": f"{stripe}u", "b": "0"}, origin, top, 3)
         via(head, top - 0.5, 1, 5)
@@ -522,69 +570,132 @@ def load(cascode):
     via(head, minus, 2, 3)
     wire("m2", [(head, minus), (head, tops[4] - 1.68)], 0.3)
 
+    # mode resistors, minus heads onto the avdd riser
+    # the plus heads reach the sources on Metal3, because the control lines of channel 2 cross
+    # this area on Metal2
+    for unit, top, stripes, stripe_length in ((eighth, mode_tops[0], 8, 95.41), (quarter, mode_tops[1], 4, 95.49)):
+        place("rhigh", {"w": "0.5u", "l": f"{stripe_length}u", "b": str(stripes - 1), "ps": "0.18u"}, origin, top, 3)
+        via(head, top - 0.25, 1, 3)
+        unit.pad("left", 3)
+        wire("m3", [(head, top - 0.25), (unit.left[0], top - 0.25), unit.left], 0.3)
+        far = (head, top - 0.25 - (stripes - 1) * 0.68)
+        via(*far, 1, 3)
+        wire("m3", [(riser, far[1]), far], 0.4)
+
 
 def input_cascode():
-    # left of the middle, drawn like an input device between its own ties
-    def at(x, y):
-        return PITCH + x, BAND + y
+    # under the top unit of column 1, drawn like an input device between its own ties
+    # the band has no room for 4 um fingers with a dummy of the same length on each side
+    x, y = PITCH + 45.3, TOP_ROW + 2.5
+    place("nmosHV", {"w": "40u", "l": "4u", "ng": "2"}, x, y)
+    rect("poly", x + 0.34, y - 0.75, x + 8.72, y - 0.45)
+    rect("poly", x + 0.34, y - 0.75, x + 4.34, y)
+    rect("poly", x + 4.72, y - 0.75, x + 8.72, y)
+    square("cont", x + 2.34, y - 0.6, 0.16)
 
-    def box(name, x1, y1, x2, y2):
-        rect(name, *at(x1, y1), *at(x2, y2))
+    # drain finger down to the drain bus, source fingers over the top to mid
+    rect("m1", x + 4.45, y - 1.5, x + 4.61, y)
+    via(x + 4.53, y - 1.5, 1, 3)
+    wire("m3", [(x + 4.53, y - 1.5), (x + 4.53, BAND + 24.5)], 0.4)
+    via(x + 4.53, BAND + 24.5, 3, 4)
+    rect("m1", x + 0.07, y + 20.0, x + 0.23, y + 20.9)
+    rect("m1", x + 8.83, y + 20.0, x + 8.99, y + 20.9)
+    rect("m1", x + 0.07, y + 20.6, x + 8.99, y + 20.9)
+    via(x + 8.91, y + 20.75, 1, 3)
+    wire("m3", [(x + 8.91, y + 20.75), (x + 8.91, BAND + MID_BUS)], 0.4)
+    via(x + 8.91, BAND + MID_BUS, 3, 5)
 
-    place("nmosHV", {"w": "20u", "l": "1u", "ng": "2"}, *at(52.0, 12.0))
-    box("poly", 52.34, 11.25, 54.72, 11.55)
-    box("poly", 52.34, 11.25, 53.34, 12.0)
-    box("poly", 53.72, 11.25, 54.72, 12.0)
-    square("cont", *at(53.53, 11.40), 0.16)
-    box("m1", 52.07, 10.15, 54.99, 10.45)
-    box("m1", 52.07, 10.15, 52.23, 12.0)
-    box("m1", 54.83, 10.15, 54.99, 12.0)
-    box("m1", 53.45, 22.0, 53.61, 22.6)
+    via(x + 2.34, y - 0.6, 1, 2)
+    wire("m2", [(x + 2.34, y - 0.6), (x + 2.34, HEIGHT - 0.2)], 0.3)
+    label("ncasc", "m2", x + 2.34, HEIGHT - 0.4)
 
-    # drain finger to drain, source fingers to mid
-    via(*at(53.53, MID_BUS), 1, 4)
-    wire("m4", [at(53.53, MID_BUS), at(53.53, 24.5)], 0.4)
-    via(*at(54.91, 10.3), 1, 4)
-    wire("m4", [at(54.91, 10.3), at(54.91, MID_BUS)], 0.4)
-    via(*at(54.91, MID_BUS), 4, 5)
+    # dummies and the ties beside them, all under thick oxide
+    dummy(20, 4, x - 5.3, y)
+    dummy(20, 4, x + 9.7, y)
+    for tie in (x - 7.0, x + 15.4):
+        tap_line(tie, y - 1.5, tie + 0.6, y + 20.5)
+        via(tie + 0.3, y + 10.0, 1, 5)
+    rect("m1", x - 6.7, y - 0.79, x - 5.23, y - 0.41)
+    rect("m1", x + 14.31, y - 0.79, x + 15.7, y - 0.41)
+    rect("thickox", x - 7.5, BAND + BAND_HEIGHT, x + 16.5, y + 21.5)
 
-    via(*at(53.53, 11.40), 1, 2)
-    wire("m2", [at(53.53, 11.4), at(51.0, 11.4), (PITCH + 51.0, HEIGHT - 0.2)], 0.3)
-    label("ncasc", "m2", PITCH + 51.0, HEIGHT - 0.4)
 
-    # dummies and the ties beside them
-    dummy(10, 1, *at(49.7, 12.0))
-    dummy(10, 1, *at(55.7, 12.0))
-    tap_line(*at(48.0, 0.8), *at(48.6, 23.0))
-    tap_line(*at(58.4, 0.8), *at(59.0, 23.0))
-    box("m1", 48.3, 11.21, 49.8, 11.59)
-    box("m1", 57.3, 11.21, 58.7, 11.59)
+def tap_switches(slow, mid, start):
+    # three like switches in the band below the row, sources on a tie strip to the bottom tie row
+    y = BAND + 17.0
+    devices = {tap: Mos("nmosHV", 10, 0.6, x, y) for tap, x in ((1, slow), (4, (slow + mid) / 2), (2, mid))}
+    tap_line(slow - 0.34, BAND + 15.3, mid + 1.44, BAND + 15.9)
+    rect("m1", slow - 0.34, BAND + 0.8, slow - 0.04, BAND + 15.3)
+    for device in devices.values():
+        device.pad("left", 3)
+        device.pad("right")
+        rect("m1", device.right[0] - 0.08, BAND + 15.9, device.right[0] + 0.08, device.right[1])
+
+    # mode pins up the left of the row, the fixed switch's gate onto the avdd bus
+    for tap, name, lane, x in ((1, "mode_low", 28.7, start - 1.5), (2, "mode_mid", 29.3, start - 0.7)):
+        gate = devices[tap].gate
+        via(*gate, 1, 2)
+        wire("m2", [gate, (gate[0], BAND + lane), (x, BAND + lane), (x, HEIGHT - 0.2)], 0.3)
+        label(name, "m2", x, HEIGHT - 0.4)
+    gate = devices[4].gate
+    x = (devices[4].right[0] + devices[2].left[0]) / 2
+    via(*gate, 1, 2)
+    wire("m2", [gate, (x, gate[1]), (x, BAND + 14.0)], 0.3)
+    via(x, BAND + 14.0, 2, 5)
+    return {tap: device.left for tap, device in devices.items()}
 
 
 def resistors():
-    # resistor row under the top capacitors, a straight dummy at each end
-    # the gain resistor is one bent device, because ngspice reports the joins of a chain of
-    # straight segments as singular at every operating point. its stripe length puts the kit
-    # model's length (stripes and bends) at 780 um, which Magic reads 0.8% longer.
-    stripes, stripe, space = 15, 51.3, 0.18
-    pitch, start, bottom = 0.5 + space, 44.0, TOP_ROW + 3.0
-    # the straight devices stand 1 um clear of the bent one, which keeps the salicide blocks apart (Sal.b)
+    # resistor row under the top capacitors of columns 0 and 1, a straight dummy at each end
+    # each gain segment is one bent device, because ngspice reports the joins of a chain of
+    # straight segments as singular at every operating point. ten stripes of 54.39 um put the
+    # kit model's length (stripes and bends) at 550 um, which Magic reads 0.8% longer.
+    stripes, stripe, space = 10, 54.39, 0.18
+    pitch, start, bottom = 0.5 + space, 38.0, TOP_ROW + 2.0
+    # the straight devices stand 1 um clear of the bent ones, which keeps the salicide blocks apart (Sal.b)
     beside = 1.5
     low = bottom - 0.28
+    span = (stripes - 1) * pitch
     gain = start + beside
-    degeneration = gain + (stripes - 1) * pitch + beside
+    degeneration = gain + 4 * (span + beside)
     for x in (start, degeneration + beside):
-        place("rhigh", {"w": "0.5u", "l": "52u", "b": "0"}, x, bottom)
+        place("rhigh", {"w": "0.5u", "l": "55u", "b": "0"}, x, bottom)
         via(x + 0.25, low, 1, 5)
-        via(x + 0.25, bottom + 52.28, 1, 5)
+        via(x + 0.25, bottom + 55.28, 1, 5)
 
-    # gain resistor from drain to avss
-    place("rhigh", {"w": "0.5u", "l": f"{stripe}u", "b": str(stripes - 1), "ps": f"{space}u"}, gain, bottom)
-    via(gain + 0.25, low, 1, 3)
-    wire("m3", [(gain + 0.25, low), (gain + 0.25, BAND + 24.5)], 0.4)
-    via(gain + 0.25, BAND + 24.5, 3, 4)
-    # the far contact of a bent device is pushed out beyond its last stripe
-    via(gain + (stripes - 1) * pitch + 0.25, bottom + stripe + 1.61, 1, 5)
+    # gain segments from the left: XRl3, XRl1, XRl2, XRl4, so each mode's set is centred
+    plus, minus = {}, {}
+    for position, segment in enumerate((3, 1, 2, 4)):
+        x = gain + position * (span + beside)
+        place("rhigh", {"w": "0.5u", "l": f"{stripe}u", "b": str(stripes - 1), "ps": f"{space}u"}, x, bottom)
+        plus[segment] = (x + 0.25, low)
+        minus[segment] = (x + span + 0.25, low - 0.05)
+
+    # drain down to its bus
+    via(*plus[1], 1, 3)
+    wire("m3", [plus[1], (plus[1][0], BAND + 24.5)], 0.4)
+    via(plus[1][0], BAND + 24.5, 3, 4)
+
+    # joins below the row: tap1 on Metal1, tap2 and tap4 on Metal2, tap3 on Metal4
+    wire("m1", [minus[1], (plus[2][0], minus[1][1])], 0.3)
+    via(*plus[3], 1, 2)
+    wire("m2", [plus[3], (plus[3][0], TOP_ROW + 0.9), (minus[2][0], TOP_ROW + 0.9), minus[2]], 0.3)
+    via(*minus[3], 1, 4)
+    via(*plus[4], 1, 4)
+    wire("m4", [minus[3], (minus[3][0], TOP_ROW + 0.9), (plus[4][0], TOP_ROW + 0.9), plus[4]], 0.3)
+    # tap3 joins two resistors alone, so LVS merges them and leaves it unnamed without a label
+    for tap in minus:
+        label(f"tap{tap}", "m1", *minus[tap])
+
+    # taps down to their switches on Metal3
+    switches = tap_switches(minus[1][0] - 0.15, minus[2][0] - 0.15, start)
+    for tap in (1, 2):
+        via(*minus[tap], 1, 3)
+        wire("m3", [minus[tap], switches[tap]], 0.3)
+    via(*minus[4], 1, 2)
+    wire("m2", [minus[4], (minus[4][0], TOP_ROW + 0.3), (switches[4][0], TOP_ROW + 0.3)], 0.3)
+    via(switches[4][0], TOP_ROW + 0.3, 2, 3)
+    wire("m3", [(switches[4][0], TOP_ROW + 0.3), switches[4]], 0.3)
 
     # degeneration from tail to avss
     place("rhigh", {"w": "0.5u", "l": "18u", "b": "0"}, degeneration, bottom)
@@ -598,7 +709,8 @@ def resistors():
 capacitors()
 for index in range(4):
     channel(index)
-load(band())
+cascode = band()
+load(cascode, *mode_switches(cascode))
 input_cascode()
 resistors()
 

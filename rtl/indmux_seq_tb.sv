@@ -12,21 +12,37 @@ module indmux_seq_tb;
   localparam int RESET_CLOCKS = 16;
   localparam int RESET_SHUT   = 4;
 
+  // gain codes, and the mode outputs as {mode_low, mode_mid}
+  localparam logic [1:0] GAIN_MID      = 2'b00;
+  localparam logic [1:0] GAIN_LOW      = 2'b01;
+  localparam logic [1:0] GAIN_HIGH     = 2'b10;
+  localparam logic [1:0] GAIN_RESERVED = 2'b11;
+  localparam logic [1:0] MODE_MID      = 2'b01;
+  localparam logic [1:0] MODE_LOW      = 2'b10;
+  localparam logic [1:0] MODE_HIGH     = 2'b00;
+
   // rising edge at 250 ns into each 1 us period
   localparam real EDGE = 250.0;
   real offsets[11] = '{0.0, 100.0, 200.0, 249.9, 250.1, 300.0, 450.0, 600.0, 749.9, 750.1, 900.0};
   int  wake_counts[10] = '{0, 6, 7, 8, 12, 20, 28, 29, 30, 31};
+
+  // each mode differs from the one before, the reserved code included
+  logic [1:0] gain_cycle[6] = '{GAIN_LOW, GAIN_HIGH, GAIN_RESERVED, GAIN_LOW, GAIN_MID, GAIN_HIGH};
+  int         gain_step = 0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       pd = 1'b1;
   logic [1:0] sel = 2'd0;
   logic       start = 1'b0;
+  logic [1:0] gain = GAIN_HIGH;
   wire        busy;
   wire        bias_pd;
   wire  [3:0] rst;
   wire  [3:0] sh;
   wire  [3:0] row;
+  wire        mode_low;
+  wire        mode_mid;
 
   int    failures = 0;
   int    unknowns = 0;
@@ -40,11 +56,14 @@ module indmux_seq_tb;
       .pd(pd),
       .sel(sel),
       .start(start),
+      .gain(gain),
       .busy(busy),
       .bias_pd(bias_pd),
       .rst(rst),
       .sh(sh),
-      .row(row)
+      .row(row),
+      .mode_low(mode_low),
+      .mode_mid(mode_mid)
   );
 
   // reference model of the sequence table
@@ -56,9 +75,20 @@ module indmux_seq_tb;
   logic [1:0] m_sel_sync = 2'd0;
   logic       m_start_meta = 1'b0;
   logic       m_start_sync = 1'b0;
+  logic [1:0] m_gain_meta = 2'd0;
+  logic [1:0] m_gain_sync = 2'd0;
+  logic [1:0] m_mode = MODE_MID;
 
   function automatic logic [3:0] onehot(input int channel);
     return 4'b0001 << channel;
+  endfunction
+
+  function automatic logic [1:0] mode_of(input logic [1:0] code);
+    case (code)
+      GAIN_LOW:  return MODE_LOW;
+      GAIN_HIGH: return MODE_HIGH;
+      default:   return MODE_MID;
+    endcase
   endfunction
 
   function automatic logic [3:0] shutters(input int state, input int count,
@@ -83,6 +113,7 @@ module indmux_seq_tb;
             m_state = WAKE;
             m_count = 0;
             m_row   = wanted;
+            m_mode  = mode_of(m_gain_sync);
           end
           WAKE, RESET: begin
             if (m_row != wanted) begin
@@ -100,6 +131,7 @@ module indmux_seq_tb;
               m_state = RESET;
               m_count = 0;
               m_row   = wanted;
+              m_mode  = mode_of(m_gain_sync);
             end
           end
         endcase
@@ -109,6 +141,8 @@ module indmux_seq_tb;
       m_sel_meta   = sel;
       m_start_sync = m_start_meta;
       m_start_meta = start;
+      m_gain_sync  = m_gain_meta;
+      m_gain_meta  = gain;
     end
   end
 
@@ -119,6 +153,9 @@ module indmux_seq_tb;
       m_sel_sync   = 2'd0;
       m_start_meta = 1'b0;
       m_start_sync = 1'b0;
+      m_gain_meta  = 2'd0;
+      m_gain_sync  = 2'd0;
+      m_mode       = MODE_MID;
     end
     if (pd || !rst_n) begin
       m_state = OFF;
@@ -145,16 +182,16 @@ module indmux_seq_tb;
     want_busy    = m_state != INTEGRATE;
     want_rst     = m_state == OFF ? 4'b1111 : want_busy ? m_row : 4'b0000;
 
-    if ((^{busy, bias_pd, rst, sh, row}) === 1'bx) begin
+    if ((^{busy, bias_pd, rst, sh, row, mode_low, mode_mid}) === 1'bx) begin
       unknowns++;
-      $display("%0d ns %s %s: unknown output, busy %b bias_pd %b rst %b sh %b row %b",
-               $time, phase, label, busy, bias_pd, rst, sh, row);
+      $display("%0d ns %s %s: unknown output, busy %b bias_pd %b rst %b sh %b row %b mode %b%b",
+               $time, phase, label, busy, bias_pd, rst, sh, row, mode_low, mode_mid);
     end else if (busy !== want_busy || bias_pd !== want_bias_pd || rst !== want_rst ||
-                 sh !== m_sh || row !== m_row) begin
+                 sh !== m_sh || row !== m_row || {mode_low, mode_mid} !== m_mode) begin
       failures++;
-      $display("%0d ns %s %s: expected %s count %0d busy %b bias_pd %b rst %b sh %b row %b, got busy %b bias_pd %b rst %b sh %b row %b",
+      $display("%0d ns %s %s: expected %s count %0d busy %b bias_pd %b rst %b sh %b row %b mode %b, got busy %b bias_pd %b rst %b sh %b row %b mode %b%b",
                $time, phase, label, state_name(m_state), m_count, want_busy, want_bias_pd,
-               want_rst, m_sh, m_row, busy, bias_pd, rst, sh, row);
+               want_rst, m_sh, m_row, m_mode, busy, bias_pd, rst, sh, row, mode_low, mode_mid);
     end
   endtask
 
@@ -169,6 +206,10 @@ module indmux_seq_tb;
     end
   endtask
 
+  task automatic expect_mode(input string label, input logic [1:0] want);
+    expect_bits(label, {2'b00, mode_low, mode_mid}, {2'b00, want});
+  endtask
+
   task automatic expect_count(input string label, input int got, input int want);
     if (got != want) begin
       failures++;
@@ -177,9 +218,9 @@ module indmux_seq_tb;
   endtask
 
   // glitches: an output bit that changes twice within 1 ns
-  wire [13:0] outputs = {busy, bias_pd, rst, sh, row};
+  wire [15:0] outputs = {busy, bias_pd, rst, sh, row, mode_low, mode_mid};
 
-  for (genvar i = 0; i < 14; i++) begin : glitch
+  for (genvar i = 0; i < 16; i++) begin : glitch
     realtime changed = -10.0;
     always @(outputs[i]) begin
       if ($realtime > 1.0 && $realtime - changed < 1.0) begin
@@ -187,6 +228,22 @@ module indmux_seq_tb;
         $display("%0d ns %s: output bit %0d glitched", $time, phase, i);
       end
       changed = $realtime;
+    end
+  end
+
+  // mode outputs known from reset on
+  // rst_n is low from time zero without an edge, so the RTL flops take it at the first clock.
+  initial begin
+    @(posedge clk);
+    #1;
+    expect_mode("mode in rst_n", MODE_MID);
+    forever begin
+      @(mode_low or mode_mid);
+      if ((^{mode_low, mode_mid}) === 1'bx) begin
+        unknowns++;
+        $display("%0d ns %s: unknown mode, mode_low %b mode_mid %b", $time, phase, mode_low,
+                 mode_mid);
+      end
     end
   end
 
@@ -298,6 +355,36 @@ module indmux_seq_tb;
     join
   endtask
 
+  task automatic tick_gain(input real offset, input logic [1:0] value);
+    fork
+      begin
+        #(offset) gain = value;
+      end
+      tick();
+    join
+  endtask
+
+  task automatic tick_gain_bits(input real offset0, input real offset1, input logic [1:0] value);
+    fork
+      begin
+        #(offset0) gain[0] = value[0];
+      end
+      begin
+        #(offset1) gain[1] = value[1];
+      end
+      tick();
+    join
+  endtask
+
+  function automatic logic [1:0] next_gain();
+    logic [1:0] code;
+    do begin
+      code = gain_cycle[gain_step % 6];
+      gain_step++;
+    end while (mode_of(code) == mode_of(gain));
+    return code;
+  endfunction
+
   task automatic tick_start(input real offset, input real width);
     fork
       begin
@@ -388,6 +475,9 @@ module indmux_seq_tb;
     int channel;
     int next;
     int periods;
+    logic [1:0] code;
+    logic [1:0] old_mode;
+    logic [1:0] loaded;
 
 `ifdef GATES
     $display("indmux_seq_tb: gate netlist");
@@ -658,6 +748,192 @@ module indmux_seq_tb;
     check("rst_n released");
     tick();
     finish(phase, 3, WAKE_CLOCKS, WAKE_SHUT);
+
+    // the rst_n above left the default mode, although gain is high
+    phase = "mode after rst_n";
+    expect_mode("at INTEGRATE", MODE_MID);
+    begin_reset();
+    expect_mode("at RESET", MODE_HIGH);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+
+    // gain in OFF at each phase, loaded at the edge into WAKE two edges after it is sampled
+    foreach (offsets[i]) begin
+      phase = $sformatf("gain in off at %.1f ns", offsets[i]);
+      old_mode = mode_of(gain);
+      code = next_gain();
+      loaded = (offsets[i] < EDGE) ? mode_of(code) : old_mode;
+      pd = 1'b1;
+      tick(2);
+      tick_gain(offsets[i], code);
+      tick();
+      expect_mode("held in OFF", old_mode);
+      pd = 1'b0;
+      tick();
+      expect_bits("busy at WAKE", {3'b000, busy}, 4'b0001);
+      expect_mode("at WAKE", loaded);
+      finish(phase, sel, WAKE_CLOCKS, WAKE_SHUT);
+      expect_mode("at INTEGRATE", loaded);
+      begin_reset();
+      expect_mode("at next RESET", mode_of(code));
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    end
+
+    // gain in WAKE at each phase, held until RESET
+    foreach (offsets[i]) begin
+      phase = $sformatf("gain in wake at %.1f ns", offsets[i]);
+      old_mode = mode_of(gain);
+      code = next_gain();
+      wake_from_off();
+      advance_to(12);
+      tick_gain(offsets[i], code);
+      finish(phase, sel, WAKE_CLOCKS, WAKE_SHUT);
+      expect_mode("at INTEGRATE", old_mode);
+      begin_reset();
+      expect_mode("at RESET", mode_of(code));
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    end
+
+    // gain in INTEGRATE at each phase, one period after start
+    foreach (offsets[i]) begin
+      phase = $sformatf("gain in integrate at %.1f ns", offsets[i]);
+      old_mode = mode_of(gain);
+      code = next_gain();
+      loaded = (offsets[i] < EDGE) ? mode_of(code) : old_mode;
+      tick(2);
+      tick_start(600.0, 1000.0);
+      tick_gain(offsets[i], code);
+      tick();
+      expect_bits("busy before RESET", {3'b000, busy}, 4'b0000);
+      tick();
+      expect_bits("busy at RESET", {3'b000, busy}, 4'b0001);
+      expect_mode("at RESET", loaded);
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+      expect_mode("at INTEGRATE", loaded);
+      begin_reset();
+      expect_mode("at next RESET", mode_of(code));
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    end
+
+    // gain in RESET at each phase, held until the next RESET
+    foreach (offsets[i]) begin
+      phase = $sformatf("gain in reset at %.1f ns", offsets[i]);
+      old_mode = mode_of(gain);
+      code = next_gain();
+      begin_reset();
+      expect_mode("at RESET", old_mode);
+      advance_to(6);
+      tick_gain(offsets[i], code);
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+      expect_mode("at INTEGRATE", old_mode);
+      begin_reset();
+      expect_mode("at next RESET", mode_of(code));
+      finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    end
+
+    // a sel change that restarts RESET or WAKE keeps the mode
+    phase = "sel restarts reset";
+    old_mode = mode_of(gain);
+    code = next_gain();
+    next = (sel + 1) % 4;
+    begin_reset();
+    advance_to(4);
+    tick_gain(100.0, code);
+    tick(2);
+    tick_sel(100.0, next[1:0]);
+    finish(phase, next, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("at INTEGRATE", old_mode);
+    begin_reset();
+    expect_mode("at next RESET", mode_of(code));
+    finish(phase, next, RESET_CLOCKS, RESET_SHUT);
+
+    phase = "sel restarts wake";
+    old_mode = mode_of(gain);
+    code = next_gain();
+    next = (sel + 1) % 4;
+    wake_from_off();
+    advance_to(4);
+    tick_gain(100.0, code);
+    tick(2);
+    tick_sel(100.0, next[1:0]);
+    finish(phase, next, WAKE_CLOCKS, WAKE_SHUT);
+    expect_mode("at INTEGRATE", old_mode);
+    begin_reset();
+    expect_mode("at RESET", mode_of(code));
+    finish(phase, next, RESET_CLOCKS, RESET_SHUT);
+
+    // gain bits resolving at different edges, so the code between them is loaded
+    phase = "gain bits split before reset";
+    gain = GAIN_LOW;
+    begin_reset();
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("low", MODE_LOW);
+    tick(2);
+    tick_start(600.0, 1000.0);
+    tick_gain_bits(EDGE - 0.1, EDGE + 0.1, GAIN_HIGH);
+    tick(2);
+    expect_mode("at RESET", MODE_MID);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("at INTEGRATE", MODE_MID);
+    begin_reset();
+    expect_mode("at next RESET", MODE_HIGH);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+
+    // reserved code, from the high and from the low mode
+    phase = "reserved code";
+    gain = GAIN_RESERVED;
+    begin_reset();
+    expect_mode("from high", MODE_MID);
+    expect_bits("mode_low and mode_mid", {2'b00, mode_low, mode_mid}, 4'b0001);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    gain = GAIN_LOW;
+    begin_reset();
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("low", MODE_LOW);
+    gain = GAIN_RESERVED;
+    begin_reset();
+    expect_mode("from low", MODE_MID);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+
+    // rst_n gives the default at once, and at the first WAKE while the synchroniser is clear
+    phase = "rst_n, mode";
+    gain = GAIN_LOW;
+    begin_reset();
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("low", MODE_LOW);
+    rst_n = 1'b0;
+    #20;
+    check("rst_n low");
+    expect_mode("in rst_n", MODE_MID);
+    #3000;
+    rst_n = 1'b1;
+    #20;
+    check("rst_n released");
+    tick();
+    expect_mode("first WAKE", MODE_MID);
+    finish(phase, sel, WAKE_CLOCKS, WAKE_SHUT);
+    expect_mode("at INTEGRATE", MODE_MID);
+    begin_reset();
+    expect_mode("at RESET", MODE_LOW);
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+
+    phase = "rst_n in power-down, mode";
+    gain = GAIN_HIGH;
+    begin_reset();
+    finish(phase, sel, RESET_CLOCKS, RESET_SHUT);
+    expect_mode("high", MODE_HIGH);
+    pd = 1'b1;
+    #20;
+    rst_n = 1'b0;
+    #20;
+    check("rst_n low");
+    expect_mode("in rst_n", MODE_MID);
+    rst_n = 1'b1;
+    tick(3);
+    expect_mode("held in OFF", MODE_MID);
+    pd = 1'b0;
+    tick();
+    expect_mode("at WAKE", MODE_HIGH);
+    finish(phase, sel, WAKE_CLOCKS, WAKE_SHUT);
 
     $display("failures = %0d", failures);
     $display("unknowns = %0d", unknowns);

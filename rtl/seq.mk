@@ -49,16 +49,19 @@ define SEQ_COSIM_TOP
 `timescale 1ns / 1ps
 
 module indmux_seq_cosim (
-    input  clk, rst_n, pd, sel0, sel1, start,
-    output busy, bias_pd, rst0, rst1, rst2, rst3, sh0, sh1, sh2, sh3, row0, row1, row2, row3
+    input  clk, rst_n, pd, sel0, sel1, start, gain0, gain1,
+    output busy, bias_pd, rst0, rst1, rst2, rst3, sh0, sh1, sh2, sh3, row0, row1, row2, row3,
+           mode_low, mode_mid
 );
 
   indmux_seq seq (
       .clk(clk), .rst_n(rst_n), .pd(pd), .sel({sel1, sel0}), .start(start),
+      .gain({gain1, gain0}),
       .busy(busy), .bias_pd(bias_pd),
       .rst({rst3, rst2, rst1, rst0}),
       .sh({sh3, sh2, sh1, sh0}),
-      .row({row3, row2, row1, row0})
+      .row({row3, row2, row1, row0}),
+      .mode_low(mode_low), .mode_mid(mode_mid)
   );
 
 endmodule

@@ -129,6 +129,6 @@ def test_garbled_netlist_fails(tmp_path):
 
 def test_committed_netlist_ports():
     header, instances = circuit((ROOT / "cells" / "indmux_seq.spice").read_text())
-    assert header == [(".SUBCKT indmux_seq clk rst_n pd sel0 sel1 start busy bias_pd rst0 rst1 rst2 rst3 "
-                       "sh0 sh1 sh2 sh3 row0 row1 row2 row3 dvdd avss").split()]
+    assert header == [(".SUBCKT indmux_seq clk rst_n pd sel0 sel1 start gain0 gain1 busy bias_pd rst0 rst1 rst2 "
+                       "rst3 sh0 sh1 sh2 sh3 row0 row1 row2 row3 mode_low mode_mid dvdd avss").split()]
     assert all(line.split()[-3:-1] == ["dvdd", "avss"] for line in instances)

@@ -103,3 +103,11 @@ def test_every_block_runs_at_every_crossing():
     for crossing in crossings.CROSSINGS:
         assert {bench for cross, bench in planned if cross == crossing} == set(crossings.BLOCKS)
     assert len(crossings.CROSSINGS) == 8
+
+
+def test_a_variant_sets_its_parameter_and_a_missing_one_fails():
+    lines = ["* deck", ".param mode = 1", "v1 a 0 {mode}"]
+    assert crossings.with_parameters(lines, {"mode": 0})[1] == ".param mode = 0"
+    assert crossings.with_parameters(lines, {}) == lines
+    with pytest.raises(ValueError, match="no .param scale"):
+        crossings.with_parameters(lines, {"scale": 2})

@@ -64,3 +64,32 @@ def test_project_row_without_label_fails(tmp_path, monkeypatch, capsys):
     config.write_text(config.read_text() + '\n[[spec]]\nname = "unlabelled"\nfigure = "x.y"\nmax = 1\n')
     assert figures.main() == 1
     assert "unlabelled has no label" in capsys.readouterr().err
+
+
+def test_worst_of_a_row_is_nearest_its_bound_in_either_order():
+    assert figures.worst({"max": 5}, ["1.0", "3.0"]) == "3.0"
+    assert figures.worst({"max": 5}, ["3.0", "1.0"]) == "3.0"
+    assert figures.worst({"min": -0.05}, ["-0.01", "-0.04"]) == "-0.04"
+    assert figures.worst({"min": 24, "max": 40}, ["26.0", "38.5"]) == "38.5"
+    assert figures.worst({"min": 24, "max": 40}, ["38.5", "25.0"]) == "25.0"
+    assert figures.worst({"max": 5}, ["1.0", ""]) == ""
+    assert figures.worst({"max": 5}, []) == ""
+
+
+def test_mode_table_comes_from_bench_modes(tmp_path, monkeypatch):
+    case = make(tmp_path, monkeypatch)
+    assert figures.main() == 0
+    page = (case / "figures.rst").read_text()
+    assert "Gain modes" in page and "high gain: volts per charge (V/nC)" in page
+    assert "     - 6338" in page and "     - 2.007" in page
+    (case / "run/spec/modes/fast_hot/post.log").unlink()
+    assert figures.main() == 1
+
+
+def test_model_parameters_of_each_mode(tmp_path, monkeypatch):
+    case = make(tmp_path, monkeypatch)
+    assert figures.main() == 0
+    page = (case / "figures.rst").read_text()
+    assert "Model parameters in each gain mode at tt" in page
+    (case / "run/spec/model/tt_mode_2/model.json").unlink()
+    assert figures.main() == 1

@@ -57,10 +57,18 @@ SHIFTER_CROSSINGS = [
 
 BLOCKS = {
     "gain": "channel and core",
+    "gain_low": "core, low-gain mode",
+    "gain_high": "core, high-gain mode",
     "loop": "channel and core",
     "startup": "bias",
     "follower": "follower",
     "ls": "level shifter",
+}
+
+# runs of a bench with parameters of its own: (deck, {parameter: value})
+VARIANTS = {
+    "gain_low": ("gain", {"mode": 0}),
+    "gain_high": ("gain", {"mode": 2}),
 }
 
 # swing that the function row needs above the auto-zeroed OUT
@@ -78,6 +86,8 @@ class Row:
 
 ROWS = [
     Row("gain", "gain_db", "dB", 24, 40),
+    Row("gain_low", "gain_db", "dB", 24, 40),
+    Row("gain_high", "gain_db", "dB", 24, 40),
     Row("loop", "phase_margin_deg", "deg", low=60),
     Row("startup", "time_us", "us", high=10),
     Row("startup", "residual_na", "nA", high=10),
@@ -87,6 +97,8 @@ ROWS = [
 # printed beside the judged figures
 EXTRA = {
     "gain": ["v(out)", "zeroed"],
+    "gain_low": ["v(out)", "zeroed"],
+    "gain_high": ["v(out)", "zeroed"],
     "loop": ["crossover_hz"],
     "startup": ["active_ua"],
     "follower": ["gain_db", "bandwidth_hz", "linear_top_v"],
@@ -135,9 +147,27 @@ def missing_cells(lines, seen):
             added += pull((CELLS / f"{name}.spice").resolve(), seen)
 
 
+def with_parameters(lines, values):
+    """Deck lines with each named .param line set to its value; every name must be there."""
+    out, found = [], set()
+    for line in lines:
+        words = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if words and words[1] in values:
+            out.append(f".param {words[1]} = {values[words[1]]}")
+            found.add(words[1])
+        else:
+            out.append(line)
+    missing = sorted(set(values) - found)
+    if missing:
+        raise ValueError(f"the deck sets no .param {', '.join(missing)}")
+    return out
+
+
 def deck(bench, crossing):
     seen = set()
-    title, *body = expand(ROOT / "benches" / f"{bench}.sp", seen)
+    name, values = VARIANTS.get(bench, (bench, {}))
+    title, *body = expand(ROOT / "benches" / f"{name}.sp", seen)
+    body = with_parameters(body, values)
     return "\n".join([
         f"* {bench} at {crossing.name}: {title}",
         f".lib {kit.MODELS}/cornerMOSlv.lib mos_{crossing.process}",

@@ -39,6 +39,17 @@ ROWS = {
     "pd_lit": "avdd current in power-down, four cathodes at 1 uA (uA, project)",
     "pd_lit_cathode": "lowest cathode in power-down, four at 1 uA (V, project)",
     "noise": "circuit noise at the node, estimate from .noise (e rms, project)",
+    "gain_low": "gain in the low-gain mode (dB, project)",
+    "gain_high": "gain in the high-gain mode (dB, project)",
+    "mode_ratio": "volts per charge ratio of adjacent modes against 2 (%, project)",
+    "recovery_high": "recovery error at 25 pA, high-gain mode (%, project)",
+    "recovery_low": "recovery error at 40 nA, low-gain mode (%, project)",
+    "scan_low": "four-channel scan error, low-gain mode (%, project)",
+    "scan_high": "four-channel scan error, high-gain mode (%, project)",
+    "drift_modes": "drift as above, low- and high-gain modes, the worse (%, project)",
+    "psrr_modes": "avdd step as above, low- and high-gain modes, the worse (%, project)",
+    "model_vpq_modes": "model volts per charge as above, low- and high-gain modes, the worse (%, project)",
+    "noise_modes": "noise as above, low- and high-gain modes, the worse (e rms, project)",
 }
 
 PARAMETERS = (
@@ -93,18 +104,30 @@ def corners_of(row):
 
 
 def values(path):
-    """{row: {corner: value}} from signoff's values.csv."""
+    """{row: {corner: [value, ...]}} from signoff's values.csv, one value for each set of the row's at."""
     if not Path(path).is_file():
         raise FigureError(f"{path}: no values; run signoff run signoff/indmux.toml first")
     found = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             try:
-                corner = record["where"].split(",")[0].strip()
-                found.setdefault(record["row"], {})[corner] = record["value"]
+                corner = record["where"].split(",")[0].split()[0]
+                found.setdefault(record["row"], {}).setdefault(corner, []).append(record["value"])
             except (KeyError, AttributeError):
                 raise FigureError(f"{path}: unreadable record {record}") from None
     return found
+
+
+def worst(row, texts):
+    """The value of a row at one corner that lies nearest its bound, over the row's runs there; '' if none."""
+    numbers = [float(text) for text in texts if text != ""]
+    if not numbers or len(numbers) < len(texts):
+        return ""
+    low, high = row.get("min"), row.get("max")
+
+    def margin(value):
+        return min(value - low if low is not None else float("inf"), high - value if high is not None else float("inf"))
+    return str(min(numbers, key=margin))
 
 
 def rows_table(limits, found):
@@ -120,24 +143,34 @@ def rows_table(limits, found):
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
-            elif corner in measured and measured[corner] != "":
-                cells.append(number(measured[corner]))
+            elif worst(row, measured.get(corner, [])) != "":
+                cells.append(number(worst(row, measured[corner])))
             else:
                 cells.append("not measured")
         lines.append(f"| {ROWS[name]} | {limit(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
+def mode_folder(bench, corner, mode):
+    """The run folder of a bench at a corner in one gain mode, as signoff names it, or None."""
+    for name in (f"{corner}_mode_{mode}", f"{corner}_mode_{mode:.1f}"):
+        if (bench / name).is_dir():
+            return bench / name
+    return None
+
+
 def model_parameters(run):
     """{corner: parameters} from the model bench's own record of each corner."""
     found = {}
     for corner in CORNERS:
-        path = Path(run) / "spec/model" / corner / "model.json"
+        # the model bench runs in every gain mode; the datasheet's table is the default mode's
+        folder = mode_folder(Path(run) / "spec/model", corner, 1) or Path(run) / "spec/model" / corner
+        path = folder / "model.json"
         if not path.is_file():
             raise FigureError(f"{path}: the model bench left no parameters at {corner}")
         parameters = json.loads(path.read_text())
         parameters["c_miller"] = parameters["c_gd"] * (1 + parameters["gain_drain"])
-        checks = printed(Path(run) / "spec/model" / corner / "command.log", [name for name, _ in CHECKS])
+        checks = printed(folder / "command.log", [name for name, _ in CHECKS])
         parameters.update({name: float(value) for name, value in checks.items()})
         found[corner] = parameters
     return found
@@ -170,17 +203,53 @@ def rst_grid(header, rows):
     return "\n".join(lines)
 
 
-def page(limits, found, parameters, flow, run):
+MODES = (("low", "low gain"), ("mid", "default"), ("high", "high gain"))
+
+
+def mode_figures(run):
+    """{corner: {name: text}} of bench modes' volts per charge and ratios at each corner."""
+    names = [f"volts_per_nc_{mode}" for mode, _ in MODES] + ["ratio_mid_low", "ratio_high_mid"]
+    return {corner: printed(Path(run) / "spec/modes" / corner / "post.log", names) for corner in CORNERS}
+
+
+def mode_parameters(run, corner="tt"):
+    """{mode: parameters} of the model fitted in each gain mode at one corner."""
+    found = {}
+    for index, (mode, _) in enumerate(MODES):
+        path = (mode_folder(Path(run) / "spec/model", corner, index) or Path(run) / "spec/model" / f"{corner}_mode_{index}") / "model.json"
+        if not path.is_file():
+            raise FigureError(f"{path}: the model bench left no parameters in mode {index} at {corner}")
+        found[mode] = json.loads(path.read_text())
+    return found
+
+
+def mode_rows(found, modes):
+    """Gain and volts per charge of each mode at each corner."""
+    gains = {"low": found.get("gain_low", {}), "mid": found.get("gain", {}), "high": found.get("gain_high", {})}
+    rows = []
+    for mode, label in MODES:
+        rows.append([f"{label}: gain (dB)"] + [number(worst({}, gains[mode].get(corner, []))) if gains[mode].get(corner)
+                                              else "not measured" for corner in CORNERS])
+        rows.append([f"{label}: volts per charge (V/nC)"] + [number(modes[corner][f"volts_per_nc_{mode}"]) for corner in CORNERS])
+    rows.append(["default over low gain"] + [number(modes[corner]["ratio_mid_low"]) for corner in CORNERS])
+    rows.append(["high gain over default"] + [number(modes[corner]["ratio_high_mid"]) for corner in CORNERS])
+    return rows
+
+
+def page(limits, found, parameters, flow, run, modes, fitted):
     rows = []
     for row in limits:
         measured = found.get(row["name"], {})
         corners = corners_of(row)
         rows.append([ROWS[row["name"]], limit(row)] + [
-            ("" if corner not in corners else number(measured[corner]) if measured.get(corner, "") != "" else "not measured")
+            ("" if corner not in corners else number(worst(row, measured[corner])) if worst(row, measured.get(corner, [])) != ""
+             else "not measured")
             for corner in CORNERS])
     model_rows = [[label] + [format(parameters[corner][key] * scale, form) for corner in CORNERS]
                   for key, label, scale, form in PARAMETERS]
     model_rows += [[label] + [f"{parameters[corner][key]:.0f}" for corner in CORNERS] for key, label in CHECKS]
+    fitted_rows = [[label] + [format(fitted[mode][key] * scale, form) for mode, _ in MODES]
+                   for key, label, scale, form in PARAMETERS if key in fitted["mid"]]
     flow_rows = [
         ["routing and DRC violations", flow["violations"]],
         ["worst setup slack, slow corner (ns)", flow["setup_slack_slow_ns"]],
@@ -201,10 +270,22 @@ Rows marked project are the project's own, beyond the specification.
 
 {rst_grid(['Row', 'Limit'] + list(CORNERS), rows)}
 
+Gain modes
+~~~~~~~~~~
+
+Gain from bench gain, volts per charge at 1 nA after dark subtraction from bench modes.
+
+{rst_grid(['Mode and figure'] + list(CORNERS), mode_rows(found, modes))}
+
 Model parameters
 ~~~~~~~~~~~~~~~~
 
 {rst_grid(['Parameter'] + list(CORNERS), model_rows)}
+
+Model parameters in each gain mode at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+{rst_grid(['Parameter'] + [label for _, label in MODES], fitted_rows)}
 
 Sequencer layout
 ~~~~~~~~~~~~~~~~
@@ -236,11 +317,13 @@ def main():
         found = values(Path(args.run) / "spec/values.csv")
         parameters = model_parameters(args.run)
         flow = flow_figures(args.run)
+        modes = mode_figures(args.run)
+        fitted = mode_parameters(args.run)
         text = readme(Path(args.readme).read_text(), rows_table(limits, found))
     except (FigureError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(page(limits, found, parameters, flow, args.run))
+    Path(args.out).write_text(page(limits, found, parameters, flow, args.run, modes, fitted))
     Path(args.readme).write_text(text)
     return 0
 

@@ -15,7 +15,9 @@ multiplier with cascodes and a start-up sets every current independently of avdd
 degenerated PMOS units that keep the bias quiet, and holds each lit cathode above ground
 through a clamp device, up to 1 uA. In power-down a device on each cathode returns its
 photocurrent from avss, so daylight does not raise the power-down current, and a SystemVerilog sequencer on sg13g2_stdcell restarts the bias,
-holds reset and releases the shutter through 13 cross-coupled level shifters.
+holds reset and releases the shutter through 15 cross-coupled level shifters. Pins gain1 and
+gain0 pick one of three gain modes 6 dB apart, each switching like segments of the gain
+resistor, and the three together cover 25 pA to 40 nA.
 
 ```
  in0..in3 (photodiode cathodes, each with a clamp from avdd)
@@ -23,7 +25,7 @@ holds reset and releases the shutter through 13 cross-coupled level shifters.
     +--------+------------------+ node: 2 x 5 pF cap_cmim + input gate
              |  reset T-switch  |
  avdd ---[cascode PMOS load]----+---- drain ---[PMOS follower, own well]--- out (10 pF)
-          [rhigh gain resistor] |
+          [rhigh gain resistor] |   (1, 2 or 4 segments by gain mode)
                            [NMOS cascode] (ncasc)
                                 |  mid
                            [input NMOS] x4, drains joined
@@ -35,7 +37,7 @@ holds reset and releases the shutter through 13 cross-coupled level shifters.
                                avss
  bias: cascoded beta multiplier (rhigh), start-up, power-down
        -> pbias, pcasc, ncasc, pfollow, vclamp
- sequencer (sg13g2_stdcell, dvdd) -> 13 level shifters -> rst, sh, row, pd
+ sequencer (sg13g2_stdcell, dvdd) -> 15 level shifters -> rst, sh, row, pd, gain mode
 ```
 
 The core (the four channels, the cascode load and the gain resistor) is drawn by a
