@@ -269,8 +269,8 @@ Review of the temperature-stable channel
 
 With every row met on the extracted core after the channel's redesign, a reviewer who had no
 part in it read the cells, benches and documents and ran small copies of the benches at one
-corner at a time. F3 to F5 are fixed, or stand in signoff/pending, in the circuit described
-in the datasheet. F1 and F2 belong to the gain modes, which are not built yet.
+corner at a time. F1 to F5 are fixed, or stand in signoff/pending, in the circuit described
+in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -285,16 +285,19 @@ in the datasheet. F1 and F2 belong to the gain modes, which are not built yet.
      - Three modes 6 dB apart do not fit in 24 to 40 dB with the present gain (28.1 to 28.7
        dB) as the middle mode.
      - serious
-     - Not built yet. The default mode is to move to about 31 dB, with modes 5 to 7 dB apart
-       and 1 dB to each band edge.
-     - Pending: rows gain, gain_low and gain_high of the gain modes, not written yet.
+     - Three modes 6 dB apart; the default moved to 31.8 to 32.1 dB, the low-gain mode gives
+       25.8 to 26.0 dB and the high-gain mode 37.8 to 38.1 dB, at least 1.8 dB inside the
+       band at every corner.
+     - Rows gain, gain_low and gain_high at every corner, in CI's run on the extracted core.
+       make crossings covers the outer modes (bench gain at mode 0 and 2), not rerun since.
    * - F2
      - Segments of the gain resistor switched alone give mode ratios of 1.961 to 2.021 for a
        nominal 2, because the DC point moves with the mode.
      - serious
-     - Not built yet. Switches at the avss end of R_L with a dummy in the fixed path, and a
-       DC point that does not move with the mode.
-     - Pending: row mode_ratio of the gain modes, not written yet.
+     - Four like segments with switches at R_L's avss end and a dummy switch in the fixed
+       path; mode units of an eighth and three eighths of a bias unit hold the input
+       device's current; the input side lifted to hundreds of times R_L (doc/failures.rst).
+     - Row mode_ratio, 0.15 to 0.70% at the four corners against 1%, in CI's run.
    * - F3
      - Four cathodes at 1 uA in power-down drew 1.44 uA from avdd at fast_hot through the
        unbiased clamps, and a cathode fell to -0.47 V.

@@ -216,7 +216,9 @@ def mode_parameters(run, corner="tt"):
     """{mode: parameters} of the model fitted in each gain mode at one corner."""
     found = {}
     for index, (mode, _) in enumerate(MODES):
-        path = (mode_folder(Path(run) / "spec/model", corner, index) or Path(run) / "spec/model" / f"{corner}_mode_{index}") / "model.json"
+        # the default mode's runs are the plain ones, shared with the specification's model row
+        plain = Path(run) / "spec/model" / (corner if index == 1 else f"{corner}_mode_{index}")
+        path = (mode_folder(Path(run) / "spec/model", corner, index) or plain) / "model.json"
         if not path.is_file():
             raise FigureError(f"{path}: the model bench left no parameters in mode {index} at {corner}")
         found[mode] = json.loads(path.read_text())

@@ -63,33 +63,44 @@ limits are the specification's.
 <!-- figures begin -->
 | row | limit | tt | slow_cold | fast_hot | fast_warm |
 |---|---|---|---|---|---|
-| gain, node to OUT (dB) | 24 to 40 | 28.49 | 28.65 | 28.08 | 28.22 |
-| recovery error, 300 pA to 10 nA (%) | at most 10 | 0.1025 | 1.012 | 0.05152 | 0.1845 |
-| recovery error at 100 pA (%) | at most 10 | 0.000253 | 0.0009602 |  | 0.08996 |
-| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.006088 | 0.005647 | 0.006347 | 0.007188 |
-| wake-up to 1% with reset held (us) | at most 20 | 10.5 | 13.85 | 10.19 | 10.26 |
-| avdd current, active (uA) | at most 40 at tt | 14.05 |  |  |  |
-| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.01702 |  |
-| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.43 | 1.29 | 1.62 | 1.53 |
-| whole circuit, four-channel scan error (%) | at most 10 at tt | 0.9169 |  |  |  |
-| reset loop phase margin (deg) | at least 60 | 92.38 | 92.35 | 92.43 | 92.42 |
-| bias start-up to 90% (us) | at most 10 | 2.86 | 2.315 | 5.281 | 3.63 |
-| start-up current once up (nA) | at most 10 | 0.0001682 | 0.0004017 | 0.06395 | 0.01354 |
-| model gain against the transistors (dB) | at most 1 | 0.0005 | 0.0004 | 0.0011 | 0.0008 |
+| gain, node to OUT (dB) | 24 to 40 | 32 | 32.05 | 31.8 | 31.88 |
+| recovery error, 300 pA to 10 nA (%) | at most 10 | 2.182 | 3.421 | 1.102 | 1.392 |
+| recovery error at 100 pA (%) | at most 10 | 0.004081 | 0.005852 |  | 0.01602 |
+| crosstalk, 10 nA step on a deselected input (%) | at most 1 | 0.005174 | 0.005649 | 0.005356 | 0.006237 |
+| wake-up to 1% with reset held (us) | at most 20 | 10.41 | 13.95 | 10.19 | 10.23 |
+| avdd current, active (uA) | at most 40 at tt | 14.16 |  |  |  |
+| avdd current, power-down (uA) | at most 1 at fast_hot |  |  | 0.01849 |  |
+| whole circuit, linear OUT swing at 1 nA (V) | at least 0.7 | 1.59 | 1.27 | 1.55 | 1.72 |
+| whole circuit, four-channel scan error (%) | at most 10 at tt | 1.866 |  |  |  |
+| reset loop phase margin (deg) | at least 60 | 91.44 | 91.47 | 91.34 | 91.36 |
+| bias start-up to 90% (us) | at most 10 | 2.86 | 2.314 | 5.281 | 3.63 |
+| start-up current once up (nA) | at most 10 | 0.0001686 | 0.0003982 | 0.06395 | 0.01354 |
+| model gain against the transistors (dB) | at most 1 | 0.0001 | 0 | 0.0015 | 0.0004 |
 | sequencer bench failures | at most 0 | 0 |  |  |  |
 | sequencer unknown outputs after reset | at most 0 | 0 |  |  |  |
 | sequencer flow, routing and DRC violations | at most 0 | 0 |  |  |  |
 | sequencer flow, worst setup slack (ns) | at least 0 | 99.54 |  |  |  |
-| sequencer flow, worst hold slack (ns) | at least 0 | 0.1212 |  |  |  |
-| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.002641 |  |  |  |
-| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 2.639 | 2.531 | 2.809 | 2.809 |
-| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.1003 | 0.07943 | 0.1595 | 0.1326 |
-| lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.0307 | 0.001881 | 0.09472 | 0.0729 |
-| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.007519 | 0.005628 | 0.01031 | 0.009448 |
-| model volts per charge against the transistors (%, project) | at most 2 | 0.000547 | 0.000953 | 0.0189 | 0.00635 |
-| avdd current in power-down, four cathodes at 1 uA (uA, project) | at most 1 at fast_hot |  |  | 0.01706 |  |
-| lowest cathode in power-down, four at 1 uA (V, project) | at least -0.05 | -0.003363 | -0.002794 | -0.004217 | -0.00367 |
-| circuit noise at the node, estimate from .noise (e rms, project) | at most 2000 | 1620 | 1655 | 1689 | 1561 |
+| sequencer flow, worst hold slack (ns) | at least 0 | 0.1516 |  |  |  |
+| channel-to-channel gain sigma, 20 seeds (dB, stretch) | at most 0.3 | 0.001734 |  |  |  |
+| four-channel scan error, low-gain mode (%, project) | at most 10 at tt | 1.242 |  |  |  |
+| four-channel scan error, high-gain mode (%, project) | at most 10 at tt | 2.152 |  |  |  |
+| volts per charge, worst change from 27 C over -40 to 125 C (%, project) | at most 5 | 1.717 | 1.72 | 1.744 | 1.744 |
+| OUT shift after a 100 mV avdd step, share of 0.7 V (%, project) | at most 0.2 | 0.1636 | 0.1295 | 0.2626 | 0.2183 |
+| lowest deselected cathode at 1 uA (V, project) | at least -0.05 | 0.0307 | 0.001879 | 0.09471 | 0.0729 |
+| OUT shift by 1 uA on a deselected input (%, project) | at most 1 | 0.01102 | 0.008192 | 0.01525 | 0.01394 |
+| model volts per charge against the transistors (%, project) | at most 2 | 0.00741 | 0.0103 | 0.0249 | 0.00897 |
+| avdd current in power-down, four cathodes at 1 uA (uA, project) | at most 1 at fast_hot |  |  | 0.01853 |  |
+| lowest cathode in power-down, four at 1 uA (V, project) | at least -0.05 | -0.003364 | -0.002794 | -0.004218 | -0.003671 |
+| circuit noise at the node, estimate from .noise (e rms, project) | at most 2000 | 1637 | 1674 | 1695 | 1570 |
+| gain in the low-gain mode (dB, project) | 24 to 40 | 25.99 | 26.02 | 25.81 | 25.88 |
+| gain in the high-gain mode (dB, project) | 24 to 40 | 38.01 | 38.07 | 37.79 | 37.88 |
+| volts per charge ratio of adjacent modes against 2 (%, project) | at most 1 | 0.306 | 0.6951 | 0.1953 | 0.154 |
+| recovery error at 25 pA, high-gain mode (%, project) | at most 10 | 0.06338 | 0.1693 |  | 0.05803 |
+| recovery error at 40 nA, low-gain mode (%, project) | at most 10 | 3.257 | 7.411 | 0.7516 | 1.026 |
+| drift as above, low- and high-gain modes, the worse (%, project) | at most 5 | 2.081 | 1.982 | 2.164 | 2.164 |
+| avdd step as above, low- and high-gain modes, the worse (%, project) | at most 0.2 | 0.3533 | 0.2834 | 0.5569 | 0.4672 |
+| model volts per charge as above, low- and high-gain modes, the worse (%, project) | at most 2 | 0.0519 | 0.0324 | 1.05 | 0.356 |
+| noise as above, low- and high-gain modes, the worse (e rms, project) | at most 2000 | 1705 | 1750 | 1758 | 1631 |
 <!-- figures end -->
 
 Rows marked project are the project's own, beyond the specification: volts per charge
@@ -97,32 +108,38 @@ over temperature (bench drift), the shift of OUT after an avdd step (bench psrr)
 deselected input lit at 1 uA (bench overload), the model's volts per charge (bench
 model), the avdd current and the lowest cathode in power-down with all four inputs lit at
 1 uA (bench pd_lit), and the circuit noise at the node (bench noise, an estimate from
-.noise, which also prints the five devices with the largest shares). The model's parameters at each corner and the sequencer's routed area are in the
-datasheet, from the same run.
+.noise, which also prints the five devices with the largest shares), and the gain modes:
+gain in the low- and high-gain modes (bench gain), the ratio of volts per charge between
+adjacent modes (bench modes), the far ends of the outer modes, 25 pA and 40 nA (bench
+recovery_modes), the scan in each mode, and drift, psrr, the model and noise in the outer
+modes. The model's parameters at each corner and in each mode, the modes' volts per charge
+and the sequencer's routed area are in the datasheet, from the same run.
 
 `signoff run signoff/indmux_core.toml` checks the drawn core alone: no DRC error, an LVS
 match, and the gain row on the extracted core at every corner (the same figures as above),
 and it plants two faults in the core's layout script, both caught: a capacitor unit wired to
 another channel's node (LVS) and a metal strap that bypasses the degeneration resistor
-(gain row). signoff/indmux.toml plants two more: the degeneration resistor drawn as rppd in
-the core's layout, which moves the model's gain and breaks the temperature tracking and is
-caught by bench drift at every corner, and a RESET count one clock short in the RTL, caught
-by bench logic.
+(gain row). signoff/indmux.toml plants three more: the degeneration resistor drawn as rppd
+in the core's layout, which moves the model's gain and breaks the temperature tracking and is
+caught by bench drift at every corner, a RESET count one clock short in the RTL, and the
+decode of the gain pins swapped in the RTL, both caught by bench logic.
 
-signoff/pending holds two rows, both of the project's own: oxide_run, the list of hv devices
-whose terminal pairs exceed avdd in whole-circuit runs of the present circuit, with its best
-figure and what was tried; and the kit's DRC deck, which misses a Metal1 spacing and part of
-LU.b, so that tools/rules.py stands in for those rules. CI prints that list.
+signoff/pending holds four rows, all of the project's own: psrr, missed in the default mode
+at fast_hot and fast_warm since the default gain rose to 32 dB, and psrr_modes, missed in the
+high-gain mode at every corner, each with its best figure and what was tried; oxide_run, the
+list of hv devices whose terminal pairs exceed avdd in whole-circuit runs of the present
+circuit; and the kit's DRC deck, which misses a Metal1 spacing and part of LU.b, so that
+tools/rules.py stands in for those rules. CI prints that list.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine (read
 `signoff help`). It runs the benches at the locked corners and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. A row
-listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI both indmux_core and
-indmux end in SIGNOFF PASS: every row of the specification and every row of the project's
-own is met. oxide_run and drc_deck are checks of the project's own that signoff does not
-run, and CI prints them.
+listed in signoff/pending makes the verdict at best SIGNOFF OPEN. In CI indmux_core ends in
+SIGNOFF PASS and indmux in SIGNOFF OPEN, because the project's rows psrr and psrr_modes are
+missed and stand in signoff/pending. Every row of the specification is met. oxide_run and
+drc_deck are checks of the project's own that signoff does not run, and CI prints them.
 
 The configuration signoff/indmux.toml, of kind models, holds every row of the
 specification. It includes signoff/indmux.limits.toml, the project's copy of the locked
@@ -180,14 +197,14 @@ it runs and about how long that takes before the simulation starts. At the end i
 the applied and the recovered photocurrent of each channel and says that channel 0 is the calibration, whose slope sets volts
 per charge, so it recovers its applied 10 nA exactly. The figures (slope_N_v_per_ms,
 recovered_N_na, error_N_pct and error_pct) come before those lines. Bench scan at tt in CI's run
-of the commit that brought the shield beside the input pins printed:
+of the commit that brought the gain modes printed:
 
 ```
 channel 0 is the calibration: its slope sets volts per charge, so it recovers its applied current exactly
 channel 0: applied 10 nA, recovered 10 nA
-channel 1: applied 5 nA, recovered 5.007 nA
-channel 2: applied 2.5 nA, recovered 2.505 nA
-channel 3: applied 7.5 nA, recovered 7.431 nA
+channel 1: applied 5 nA, recovered 4.915 nA
+channel 2: applied 2.5 nA, recovered 2.453 nA
+channel 3: applied 7.5 nA, recovered 7.393 nA
 ```
 
 `make main` typically takes about 5 minutes of wall time, nearly all of it in the one
@@ -213,8 +230,8 @@ and on the gate netlist. Other targets:
 CI (.ci/run) installs make with apt-get and runs `make setup`, which installs the rest as
 above, and expects the design tools on the machine. It then runs `make test` and `make
 rules`, then `signoff run` on each configuration in signoff/, and prints signoff/pending. On
-a clean clone with an empty HOME it took 631 s of wall time on 8 cores, most of it in the
-sign-off of indmux (504 s for the rows and 69 s for its two planted faults).
+a clean clone with an empty HOME it took 1142 s of wall time on 8 cores, most of it in the
+sign-off of indmux (910 s for the rows and 180 s for its three planted faults).
 
 ## Simulation notes
 
