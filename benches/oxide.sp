@@ -2,7 +2,9 @@ oxide: whole macro through every state with lit, clamped deselected channels and
 .include indmux_cosim.spice
 .include photodiode.spice
 * trapezoidal, which takes half the time points of gear here
-.options method=trap reltol=1e-3
+* reltol 1e-4: at 1e-3 the lit cathode's power-down device stopped the 1 uA run at slow_cold
+* with "timestep too small" on in0 as avdd ramped
+.options method=trap reltol=1e-4
 
 vavdd avdd 0 pwl(0 0 1u 0 11u {vdd})
 vdvdd dvdd 0 pwl(0 0 1u {vdd_d})

@@ -288,8 +288,9 @@ in the datasheet.
      - Three modes 6 dB apart; the default moved to 31.8 to 32.1 dB, the low-gain mode gives
        25.8 to 26.0 dB and the high-gain mode 37.8 to 38.1 dB, at least 1.8 dB inside the
        band at every corner.
-     - Rows gain, gain_low and gain_high at every corner, in CI's run on the extracted core.
-       make crossings covers the outer modes (bench gain at mode 0 and 2), not rerun since.
+     - Rows gain, gain_low and gain_high at every corner, in CI's run on the extracted core,
+       and make crossings (doc/crossings.rst): 25.68 to 26.15 dB and 37.67 to 38.19 dB in the
+       outer modes at the eight crossings.
    * - F2
      - Segments of the gain resistor switched alone give mode ratios of 1.961 to 2.021 for a
        nominal 2, because the DC point moves with the mode.

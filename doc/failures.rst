@@ -489,3 +489,14 @@ integrates carry the step in about equal parts. Decoupling pbias to avdd removed
 jump but not the shift, and a row-select device two and four times wider gave 0.191% and
 0.156%, which leaves the shutter's part. Neither was kept, and both rows stand in
 signoff/pending; a gate rail for those shifters that does not follow avdd is the next step.
+
+Oxide run stopped by the lit cathode
+------------------------------------
+
+After the gain modes, the 1 uA run of ``make oxide`` stopped at 2.8 us with "timestep too
+small" on in0 at slow_cold and 3.6 V, as bench wake had done (above), while the power-down
+device took the lit cathode off its junction during the avdd ramp. Bench oxide now runs at
+reltol 1e-4, and the three runs list 42 of 684 rows above avdd. The new ones are the default
+mode's unit switch XMswa2, whose drain is the load's cascode node, at 3.742 V at the
+power-down edge, where that node is kicked 0.14 V above avdd before XMpark holds it. They
+stand under oxide_run in signoff/pending.

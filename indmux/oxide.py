@@ -14,7 +14,8 @@ PAIRS = (("gate-source", "gate", "source"), ("gate-drain", "gate", "drain"), ("g
          ("drain-source", "drain", "source"), ("drain-bulk", "drain", "bulk"), ("source-bulk", "source", "bulk"))
 # edges shorter than this are switching overshoot, not oxide stress
 HELD_S = 10e-9
-# bench oxide runs at reltol 1e-3, which leaves a node at a 3.6 V rail uncertain by about 4 mV
+# a run at reltol 1e-3 leaves a node at a 3.6 V rail uncertain by about 4 mV; bench oxide runs at 1e-4
+# and keeps that allowance
 ROUNDING_V = 5e-3
 
 

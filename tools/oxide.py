@@ -153,7 +153,7 @@ def page(count, commands, rows, broken, highest):
         f"A device meets the rules when its L is at least {oxide.LEAST_L_UM['nmos']} um (NMOS) or"
         f" {oxide.LEAST_L_UM['pmos']} um (PMOS) and no pair",
         f"of its terminals exceeds avdd of its run by more than {oxide.ROUNDING_V * 1e3:g} mV,"
-        " the resolution of a run at reltol 1e-3.",
+        " the resolution of a run at reltol 1e-3 (bench oxide runs at 1e-4).",
         f"The pairs judged are {named},",
         "and a row that breaks a rule names the pair and its voltage.",
         "",
