@@ -486,9 +486,28 @@ dB, and OUT carries it times the gain. Copies of the deck at fast_hot with one g
 fixed 3.6 V rather than the level shifter's avdd read 0.121% for the shutter of channel 0 and
 0.116% for its row-select device: the two gates that sit at avdd while the channel
 integrates carry the step in about equal parts. Decoupling pbias to avdd removed the 46 mV
-jump but not the shift, and a row-select device two and four times wider gave 0.191% and
-0.156%, which leaves the shutter's part. Neither was kept, and both rows stand in
+jump but not the shift, a row-select device two and four times wider gave 0.191% and
+0.156%, and a shutter of 0.5/0.6 um instead of 1/0.6 um gave 0.193%, each leaving the other
+gate's part and the high-gain mode above 0.3%. None was kept, and both rows stand in
 signoff/pending; a gate rail for those shifters that does not follow avdd is the next step.
+
+Bench startup without a dip window
+----------------------------------
+
+With the new ncasc lift, the load current after the power-down release at fast_hot rose to
+its end at 200 us without an overshoot, so its peak fell on the run's last point, the window
+for the dip after it was empty, and ngspice gave exactly 0, which signoff refuses (the
+sign-off run before CI's). A current that peaks at the end now has no dip, and bench startup
+reads 5.28 us at fast_hot (``signoff sim``, schematic bias).
+
+Outer-mode scans read in the default mode
+-----------------------------------------
+
+Bench scan in the low- and high-gain modes read 53% and 104% (the sign-off run before CI's):
+after rst_n with pd low, the first WAKE loads the mode from a synchroniser that is still
+cleared, so channel 0, the calibration, integrated in the default mode and the others in the
+chosen one. The sequencer keeps that behaviour, which the datasheet states, and the bench now
+holds pd for three clocks past rst_n, as a host must; it reads 1.2% and 2.2% (CI's run).
 
 Oxide run stopped by the lit cathode
 ------------------------------------
