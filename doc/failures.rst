@@ -519,3 +519,13 @@ reltol 1e-4, and the three runs list 42 of 684 rows above avdd. The new ones are
 mode's unit switch XMswa2, whose drain is the load's cascode node, at 3.742 V at the
 power-down edge, where that node is kicked 0.14 V above avdd before XMpark holds it. They
 stand under oxide_run in signoff/pending.
+
+Fault build lost to the kit's temporary files
+---------------------------------------------
+
+In one CI run the capacitor_owner fault of signoff/indmux_core.toml failed to build, and so
+was no catch: klayout stopped with "No such file or directory: '/tmp/ntap1_code_pre.py'"
+and then had no cmim PCell. The kit's PCell library writes each preprocessed module to the
+temporary folder under a fixed name and deletes it after loading, and signoff builds the two
+faults' layouts side by side, so one build deleted what the other was reading. Every klayout
+run of layout/layout.mk now gets a temporary folder of its own (TMPDIR from mktemp -d).
