@@ -145,3 +145,12 @@ def test_every_plot_is_written(tmp_path):
     plot_datasheet.plot_wake(CASES / "wake_tt", tmp_path / "wake.png")
     for name in ("recovery", "gain", "wake"):
         assert (tmp_path / f"{name}.png").stat().st_size > 1000
+
+
+def test_gain_of_each_mode_is_read_by_its_row():
+    corner, low = plot_datasheet.read_gain(CASES / "gain_tt" / "spec" / "values.csv", name="gain_low")
+    _, default = plot_datasheet.read_gain(CASES / "gain_tt" / "spec" / "values.csv")
+    assert corner == "tt"
+    assert default[27] - low[27] == pytest.approx(6.02, abs=1e-6)
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.read_gain(CASES / "gain_tt" / "spec" / "values.csv", name="gain_mid")

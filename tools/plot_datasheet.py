@@ -47,8 +47,13 @@ def recovery_traces(folder):
 
 # gain
 
-def read_gain(path, temperatures=TEMPERATURES):
-    """(corner, {temperature: gain in dB}) from the values.csv of one gain run over temperature."""
+# the rows of bench gain in each gain mode, drawn in one colour a corner
+GAIN_MODES = (("gain_high", "high-gain mode", "o:"), ("gain", "default mode", "o-"), ("gain_low", "low-gain mode", "o--"))
+
+
+def read_gain(path, temperatures=TEMPERATURES, name="gain"):
+    """(corner, {temperature: gain in dB}) of one row (gain, or gain_low or gain_high for a gain mode) from the
+    values.csv of one gain run over temperature."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: no such file")
@@ -61,10 +66,10 @@ def read_gain(path, temperatures=TEMPERATURES):
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(VALUES_HEADER):
             raise RunError(f"{path}:{number}: expected {len(VALUES_HEADER)} fields, found {len(row)}")
-        name, where, value, unit, _ = row
-        if name != "gain":
+        row_name, where, value, unit, _ = row
+        if row_name != name:
             continue
-        match = re.fullmatch(r"(\w+) temp=(-?\d+(?:\.\d*)?)", where)
+        match = re.fullmatch(r"(\w+)(?: mode=\S+)? temp=(-?\d+(?:\.\d*)?)", where)
         if not match or unit != "dB":
             raise RunError(f"{path}:{number}: unparsed row {','.join(row)}")
         try:
@@ -155,10 +160,10 @@ def figure():
     return plt.subplots(figsize=(6, 4))
 
 
-def finish(plot, axis, title, out):
+def finish(plot, axis, title, out, legend=None):
     axis.set_title(title, fontsize=8)
     axis.grid(True, which="major", linewidth=0.4, alpha=0.5)
-    axis.legend(fontsize=8)
+    axis.legend(**({"fontsize": 8} | (legend or {})))
     plot.tight_layout()
     plot.savefig(out, dpi=100)
 
@@ -185,11 +190,14 @@ def plot_recovery(run, out):
 def plot_gain(runs, out, limits=LIMITS):
     low, high = gain_band(limits)
     plot, axis = figure()
+    plot.set_size_inches(9, 4)
     axis.axhspan(low, high, color="0.92", label=f"specification, {low:g} to {high:g} dB")
     axis.set_ylim(low - 2, high + 2)
-    for run in runs:
-        corner, gains = read_gain(Path(run) / "spec" / "values.csv")
-        axis.plot(list(gains), list(gains.values()), "o-", label=f"{corner_label(corner, limits)} ({corner})")
+    for index, run in enumerate(runs):
+        for name, mode, style in GAIN_MODES:
+            corner, gains = read_gain(Path(run) / "spec" / "values.csv", name=name)
+            axis.plot(list(gains), list(gains.values()), style, color=f"C{index}",
+                      label=f"{corner_label(corner, limits)} ({corner}), {mode}")
 
     axis.set_xticks(TEMPERATURES)
     axis.set_xlabel("temperature (C)")
@@ -197,7 +205,8 @@ def plot_gain(runs, out, limits=LIMITS):
     temperatures = ",".join(str(value) for value in TEMPERATURES)
     finish(plot, axis, f"make plots: signoff sim signoff/indmux.toml gain --corner C --at temp={temperatures}\n"
            f"--out build/plots/gain_C for C in {', '.join(GAIN_CORNERS)}\n"
-           "small-signal gain at 10 Hz at the auto-zeroed point", out)
+           "small-signal gain at 10 Hz at the auto-zeroed point", out,
+           {"loc": "upper left", "bbox_to_anchor": (1.01, 1.0), "fontsize": 7})
 
 
 def plot_wake(run, out):
