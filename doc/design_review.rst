@@ -272,7 +272,7 @@ Review of the temperature-stable channel
 
 With every row met on the extracted core after the channel's redesign, a reviewer who had no
 part in it read the cells, benches and documents and ran small copies of the benches at one
-corner at a time. F1 to F5 are fixed, or stand in signoff/pending, in the circuit described
+corner at a time. F1 to F6 are fixed, or stand in signoff/pending, in the circuit described
 in the datasheet.
 
 .. list-table::
@@ -329,3 +329,9 @@ in the datasheet.
        held at avdd there by XMpark. The pending row oxide_run was rewritten from the run.
      - make oxide (doc/oxide.rst), and signoff/pending, where oxide_run stays open at 4.065 V
        (a lit deselected cathode's clamp for about 1.5 us after pd falls).
+   * - F6
+     - The wake-up figures named no clock; slow_cold fails at 0.5 MHz. A fitted slope's
+       noise was stated for two samples.
+     - moderate
+     - The datasheet states both conditions.
+     - Row wake at 1 MHz; no kept bench runs slower clocks or two samples.
