@@ -635,3 +635,17 @@ busy was still high, while Icarus ran both netlists to INTEGRATE at 34.5 us as t
 on "timestep too small" at the clock input at 2.2 us. The cause was not found. ``make example``
 runs the analog front end with the sequencer in d_cosim instead, as the benches do, and the
 transistor netlist serves LVS.
+
+Wake-up past 20 us with a slower clock
+--------------------------------------
+
+Every run of bench wake clocks the sequencer at 1 MHz, and at slow_cold it gives a wake-up
+to 1% of 15.6 us (row wake in CI's run of 2fbc439, and ``signoff sim`` of the same bench;
+extracted core, the other blocks from their schematics).
+Copies of the bench with only the clock's period lengthened and the run extended (not kept)
+gave 13.9 us at 0.71 MHz and 20.3 us at 0.5 MHz, over the specification's 20 us. The cause
+is the shutters, which turn on at WAKE clock 8: the cathode's charge sharing then moves OUT,
+and at these two clocks OUT took 2.4 and 3.8 us to return within 1% after that step, which
+came eight clock periods after WAKE's first edge. The circuit is unchanged; the datasheet's
+recommended operating conditions give the wake-up figures at clk 1 MHz and the failure at
+0.5 MHz.

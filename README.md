@@ -111,9 +111,9 @@ limits are the specification's.
 <!-- figures end -->
 
 The wake-up row holds with clk at 1 MHz, the clock of every run of bench wake. The shutters
-turn on at WAKE clock 8, so a slower clock can lengthen the wake-up by up to eight times the
-added period, and at 0.5 MHz the slow_cold wake-up fails the 20 us limit, in the run that the
-indmux datasheet describes under Recommended operating conditions.
+turn on at WAKE clock 8, so a slower clock delays their step on OUT, and at 0.5 MHz the
+slow_cold wake-up fails the 20 us limit, in a run on the extracted core that the indmux
+datasheet describes under Recommended operating conditions.
 
 Rows marked project are the project's own, beyond the specification: volts per charge
 over temperature (bench drift), the shift of OUT after an avdd step (bench psrr), a
